@@ -1,0 +1,64 @@
+# Hubsdm
+
+Hubsdm is a second-order, single-bit, fully differential switched-capacitor delta-sigma
+modulator for the sensor inputs of a microcontroller, on IHP SG13G2. The first integrator's
+OTA is chopped, which removes its offset and flicker noise, and the bitstream feeds a sinc3
+decimator. The analog part uses sg13_hv MOS, cap_cmim and rppd only, runs from 3.0 to 3.6 V
+and works from -40 to 85 C.
+
+```
+            +-----------------------------------------------------------+
+            v                                                           |
+ inp/inn -> integrator1 (chopped OTA1) -> integrator2 (OTA2) -> quantizer -> bit
+              ^ refp/refn DAC, resonator    ^ DAC 0.5 (0.55 fast)
+ clk  -> clock_generator -> p1 p1d p2 p2d, chop, DAC selects, comparator clock
+ fast -> bias (constant-gm, wide-swing cascode, start-up) -> OTA bias, vcm
+```
+
+| Mode | fast | Clock | OSR | Band | OTA bias |
+|---|---|---|---|---|---|
+| Precision | 0 | 512 kHz | 256 | 1 kHz | 1x |
+| Fast | 1 | 2.048 MHz | 64 | 16 kHz | 2x |
+
+## Results
+
+RESULTS
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V | single supply and ground |
+| inp, inn | analog input | CM 1.35 to 1.65 V | full scale is plus or minus the reference, differential |
+| refp, refn | analog input | 2.1 V and 0.9 V | 1.2 V differential reference |
+| clk | input | vdd levels | 512 kHz or 2.048 MHz, 45 to 55% duty |
+| fast | input | vdd levels | mode select, static |
+| bit | output | vdd levels | bitstream, 1 for a positive input, valid from one start of p1 to the next, drives 1 pF |
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `xschem/src/*.tcl` | cell descriptions, one leaf cell a file, with the reason for each size |
+| `xschem/*.sch` | xschem schematics, generated from the descriptions by `tools/mksch.tcl` (`make schematics`) |
+| `spice/hubsdm.spice` | the top level |
+| `benches/` | ngspice benches, one for each transistor row |
+| `tools/` | the schematic writer and the bitstream measurement |
+| `signoff/` | sign-off configuration, the locked limits and the open items (`signoff/pending`) |
+| `doc/` | design review and failure notes |
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on the machine, besides ngspice,
+xschem, Tcl and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS`
+from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the
+open list in `signoff/pending`.
+
+```
+make sim     # netlists the cells and runs the modulator at typical, fast = 0, vin = 0.5
+make test    # netlists the cells and runs the tests of the measurement scripts
+make signoff # the whole sign-off run, as CI makes it
+```
+
+`make sim` prints `bit_mean` (the mean of the bitstream over 256 cycles after 32 are
+discarded, as plus or minus one) and `mean_error` against the input.
