@@ -3,10 +3,10 @@ Loop coefficients of integrator1 and integrator2 from a bit-pattern run
 .param tclk = {fast > 0.5 ? 488.28125n : 1953.125n}
 .param thigh = {tclk / 2}
 .param tramp = 1u
-.param tpower = 2u
+.param tpower = 3u
 .param tstart = {tpower - thigh}
 .param tbit = {tstart + 30n}
-.param cycles = 20
+.param cycles = 12
 .param tstop = {tstart + cycles * tclk + thigh}
 .csparam period = {tclk}
 .csparam high = {thigh}
@@ -14,8 +14,8 @@ Loop coefficients of integrator1 and integrator2 from a bit-pattern run
 .csparam count = {cycles}
 
 * SUPPLY, REFERENCES AND MODE
-* Every source ramps up from zero and the run starts with uic. The operating point of the
-* four blocks does not converge, because both integrators have no DC feedback.
+* The operating point of the four blocks does not converge (neither integrator has DC
+* feedback), so every source ramps up from zero and the run starts with uic.
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vrefp refp_source 0 pwl(0 0 {tramp} 2.1)
 rrefp refp_source refp 200
@@ -37,27 +37,21 @@ vclk clk_source clk_hold pulse(0 {vdd} {tstart + tclk} 2n 2n {thigh - 2n} {tclk}
 rclk clk_source clk 50
 
 * BIT PATTERN
-* Four neutral cycles (1001) let the bias and the common-mode loops settle with x2 near
-* zero. Alternating bits then ramp x2 by about 0.15 V a cycle, and a repeated bit turns
-* the ramp, so x2 sweeps about 1 V differential either side of zero while x1 stays
-* within 0.6 V.
-* pattern 1001 1010 01010101 1010
+* A first 10 returns x1 to zero while the common-mode loops settle. Alternating bits then
+* ramp x2 by about 0.15 V a cycle, and a repeated bit turns the ramp, so x2 sweeps from
+* -0.96 V to +0.97 V differential while x1 stays within 0.6 V.
+* pattern 10 1001 010101
 vbit bit_source 0 pwl(0 0 {tramp} {vdd}
 + {tbit+1*tclk} {vdd} {tbit+1*tclk+2n} 0
-+ {tbit+3*tclk} 0 {tbit+3*tclk+2n} {vdd}
-+ {tbit+5*tclk} {vdd} {tbit+5*tclk+2n} 0
-+ {tbit+6*tclk} 0 {tbit+6*tclk+2n} {vdd}
-+ {tbit+7*tclk} {vdd} {tbit+7*tclk+2n} 0
++ {tbit+2*tclk} 0 {tbit+2*tclk+2n} {vdd}
++ {tbit+3*tclk} {vdd} {tbit+3*tclk+2n} 0
++ {tbit+5*tclk} 0 {tbit+5*tclk+2n} {vdd}
++ {tbit+6*tclk} {vdd} {tbit+6*tclk+2n} 0
++ {tbit+7*tclk} 0 {tbit+7*tclk+2n} {vdd}
++ {tbit+8*tclk} {vdd} {tbit+8*tclk+2n} 0
 + {tbit+9*tclk} 0 {tbit+9*tclk+2n} {vdd}
 + {tbit+10*tclk} {vdd} {tbit+10*tclk+2n} 0
-+ {tbit+11*tclk} 0 {tbit+11*tclk+2n} {vdd}
-+ {tbit+12*tclk} {vdd} {tbit+12*tclk+2n} 0
-+ {tbit+13*tclk} 0 {tbit+13*tclk+2n} {vdd}
-+ {tbit+14*tclk} {vdd} {tbit+14*tclk+2n} 0
-+ {tbit+15*tclk} 0 {tbit+15*tclk+2n} {vdd}
-+ {tbit+17*tclk} {vdd} {tbit+17*tclk+2n} 0
-+ {tbit+18*tclk} 0 {tbit+18*tclk+2n} {vdd}
-+ {tbit+19*tclk} {vdd} {tbit+19*tclk+2n} 0)
++ {tbit+11*tclk} 0 {tbit+11*tclk+2n} {vdd})
 rbit bit_source bit 1k
 
 * BLOCKS
@@ -68,9 +62,15 @@ xint1 vdd 0 inp inn refp refn vcm vbn vbnc vbp vbpc fast p1 p1b p1d p1db p2 p2b 
 xint2 vdd 0 x1p x1n refp refn vcm vbn vbnc vbp vbpc fast p1 p1b p1d p1db p2 p2b p2d p2db
 + dp dpb dn dnb x2p x2n integrator2
 
-.options method=gear reltol=1e-4
+* Every node gets a 1 Tohm shunt, because the run otherwise stopped with a timestep too
+* small while the supply ramped. Its leakage is a nearly constant charge a cycle, which
+* the constant of the fit takes up.
+.options method=gear reltol=1e-4 rshunt=1e12
 .save v(x1p) v(x1n) v(x2p) v(x2n) v(vcm) v(bit) v(vdd)
-.tran {tclk / 200} {tstop} 0 {tclk / 50} uic
+
+* The step is held to 10 ns in both modes. A precision-mode limit of tclk / 50 stopped
+* the run at a clock edge with a timestep too small.
+.tran 1n {tstop} 0 10n uic
 
 .control
 run
@@ -114,7 +114,7 @@ end
 * Both updates are fitted on the same regressors (1, v*Vref, x1, x2), so one matrix serves
 * both. The constant takes up offset and charge injection, and the x1 and x2 terms of
 * their own integrator take up leakage from finite OTA gain.
-let warm = 4
+let warm = 2
 let last = count - 1
 let used = count - warm
 let vv = dac[warm, last]
@@ -154,9 +154,14 @@ let m[39] = 1
 
 * GAUSS-JORDAN ELIMINATION
 * Rows of ten: the 4 x 4 matrix, the two right-hand sides, then the inverse.
+let solved = 1
 let row = 0
 while row < 4
   let pivot = m[11 * row]
+  if pivot le 1e-12
+    let solved = 0
+    let pivot = 1
+  end
   let col = 0
   while col < 10
     let m[10 * row + col] = m[10 * row + col] / pivot
@@ -178,6 +183,11 @@ while row < 4
 end
 
 * RESULTS
+* The checks below start from failing values, so a step that does not evaluate leaves
+* no figure behind.
+let rms1 = 1
+let rms2 = 1
+let peak = 10
 let gain = -m[34]
 let weight = -m[15]
 let weight1 = -m[14]
@@ -194,15 +204,18 @@ echo "integrator1: DAC weight $&weight1, residual $&rms1 V, resonator gain error
 echo "integrator2: input gain $&input2, residual $&rms2 V, DAC weight error $&error2"
 echo "largest output $&peak V from vcm per side, largest x2 $&x2peak V"
 
-* A railed or unsettled OTA shows as swing or as residual, and prints no figure.
-if peak gt 1.0
-  echo "coefficients: an output left the 1 V swing, no figures"
+if solved eq 0
+  echo "coefficients: singular fit, no figures"
 else
-  if (rms1 gt 1e-3) or (rms2 gt 1e-3)
-    echo "coefficients: fit residual above 1 mV, no figures"
+  if peak gt 1.0
+    echo "coefficients: an output left the 1 V swing, no figures"
   else
-    echo "resonator_gain = $&gain"
-    echo "dac_weight = $&weight"
+    if (rms1 gt 1e-3) or (rms2 gt 1e-3)
+      echo "coefficients: fit residual above 1 mV, no figures"
+    else
+      echo "resonator_gain = $&gain"
+      echo "dac_weight = $&weight"
+    end
   end
 end
 

@@ -5,14 +5,16 @@ Hubsdm modulator at a DC input
 
 .param icm = 1.5
 .param cycles = 288
-.param tstop = {tclk / 2 + cycles * tclk}
+.param tstop = {tfirst + cycles * tclk}
 
-.options method=gear reltol=1e-3
-.save v(bit) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-.tran {tclk / 100} {tstop} 0 {tclk / 20}
+.csparam first = {tfirst}
+.csparam period = {tclk}
+.save v(bit)
+.tran 1n {tstop} 0 10n uic
 
 .control
 run
+echo "$&first $&period" > clock.dat
 wrdata bit.dat v(bit)
 .endc
 

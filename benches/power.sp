@@ -7,12 +7,11 @@ Hubsdm supply power over whole clock cycles
 .param icm = 1.5
 .param settle = 24
 .param measured = 16
-.param tstart = {tclk / 2 + settle * tclk}
+.param tstart = {tfirst + settle * tclk}
 .param tstop = {tstart + measured * tclk}
 
-.options method=gear reltol=1e-3
 .save i(vsupply)
-.tran {tclk / 100} {tstop} 0 {tclk / 20}
+.tran 1n {tstop} 0 10n uic
 
 * Averaged over whole cycles once the loop has settled. The 1 pF pad load is
 * charged from the supply as well.

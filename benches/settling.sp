@@ -15,8 +15,9 @@ rrefp refp_src refp 200
 rrefn refn_src refn 200
 vmode fast 0 {fast*vdd}
 
-* INPUT SHORTED AT 1.5 V
-vin in_src 0 1.5
+* INPUT SHORTED AT ITS COMMON MODE
+.param icm = 1.5
+vin in_src 0 {icm}
 rinp in_src inp 1k
 rinn in_src inn 1k
 
@@ -53,7 +54,7 @@ xquant vdd 0 x2p x2n cmp bit_quant quantizer
 
 .options method=gear reltol=1e-6
 .tran 0.2n {tstart + (ncycles - 0.45)*tclk + thold} 0 1n
-.save v(x1p) v(x1n) v(p2) v(vdd)
+.save v(x1p) v(x1n) v(p2) v(vdd) @n.xint1.xm2.nsg13_hv_nmos[ids]
 
 .control
 run
@@ -71,6 +72,13 @@ meas tran tin when err=$&band fall=last from=$&tp2
 
 let settle = (tin - tp2)*1e9
 echo "settle_ns = $&settle"
+
+* OTA1 tail current, averaged over the measured step
+let tail = @n.xint1.xm2.nsg13_hv_nmos[ids]
+let tstop = tp2 + 180n
+meas tran tail_avg avg tail from=$&tp2 to=$&tstop
+let tail_ua = 1e6*tail_avg
+echo "tail_ua = $&tail_ua"
 .endc
 
 .end

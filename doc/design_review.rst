@@ -29,31 +29,42 @@ schematic, since no block is drawn yet.
      - serious
      - Output choppers at the PMOS and at the NMOS cascode sources, so every OTA1
        device is chopped
-     - offset_chopped (30 samples a mode). Design run with the chop held static:
-       RAW_OFFSET
+     - offset_chopped (30 samples a mode), not measured yet because most samples find
+       no operating point with the real bias and clock generator. Private design runs
+       with ideal stand-ins for those two cells, at typical in fast mode, gave -71, -35,
+       -68 and +20 uV chopped (4 samples) and 2584, 1537 and 595 uV with the chop held
+       static (3 samples, before the last resizing). These are no sign-off figures.
    * - 3
      - A 100 us supply ramp cannot show the 20 us start-up limit, and the planted
        start-up fault escapes
      - serious
      - 2 us ramp, timed from the start of the ramp, worst of that and a core held off
        by .ic
-     - bias_startup at every corner: STARTUP
+     - bias_startup at every corner, worst of the ramp and the held-off case: 2.85, 3.36
+       and 2.49 us at typical, slow and fast (``signoff sim``, schematic). With the
+       start-up gate tied off, a trial ``signoff run --only faults`` saw the row fail.
    * - 4
      - Settling misses 180 ns once the summing-node kick and the cold bias current are
        counted
      - serious
      - At least 37 uA per side of slew current at slow and cold
-     - settling_fast at every corner, printing the OTA1 tail current: SETTLING
+     - settling_fast at every corner, printing the OTA1 tail current. Not measured yet,
+       because the bench finds no operating point with the real clock generator. Private
+       design runs with ideal stand-ins gave 117 ns with a 139 uA tail at typical and
+       158 ns with 79 uA at slow, both in fast mode.
    * - 5
      - CI time exceeds the 30-minute aim
      - serious
      - Run times measured and stated
-     - RUNTIME
+     - Not met. A whole-modulator cycle costs 12 to 14 s of CPU (20-cycle runs at typical
+       in fast mode, the only settings that got through), so a 288-cycle run takes about
+       an hour against the 3.3 minutes the budget allows. CI gives the modulator bench
+       ten minutes a run, and the CI wall time is in the closing record of each run.
    * - 6
      - OTA1's input common mode follows the input common mode
      - serious
      - Input common-mode range of 1.35 to 1.65 V
-     - modulator and settling at 1.35 V and 1.65 V: ICM
+     - modulator and settling at 1.35 V and 1.65 V. Not run yet, for the reasons above.
    * - 7
      - A 24-bit output overflows at a decimation of 256
      - moderate
@@ -83,8 +94,11 @@ schematic, since no block is drawn yet.
      - A cross-wired or dead resonator branch moves fast-mode SNDR by about 8 dB but
        the DC rows barely notice
      - serious
-     - RESONATOR
-     - RESONATOR_RUN
+     - A block run of both integrators with a fixed bit pattern fits the signed
+       resonator gain and integrator2's DAC weight, held as project rows. Feeding them to
+       the model waits for the model.
+     - resonator_gain and dac_weight rows in both modes at every corner. A private copy
+       with the resonator crossing swapped gave -0.0016 at every corner.
    * - R2
      - Offset and bitstream are judged on the schematic while the requirement is with
        the core extracted
@@ -94,8 +108,10 @@ schematic, since no block is drawn yet.
    * - R3
      - The input common-mode range is never simulated away from 1.5 V
      - serious
-     - ICM_FIX
-     - ICM_ROWS
+     - Project rows run the modulator at slow with 1.65 V and at fast with 1.35 V, and
+       settling likewise
+     - bitstream_icm_high, bitstream_icm_low, settling_icm_high, settling_icm_low, open
+       in signoff/pending until the system benches run
    * - R4
      - A slow settling tail can pass when the final value is taken at the end of the
        phase

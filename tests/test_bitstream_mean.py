@@ -21,17 +21,22 @@ def first_order_bits(value, count):
     return bits
 
 
-def write_waveform(path, bits, period, edge=2e-9, vdd=VDD):
+FIRST = 3e-6
+
+
+def write_waveform(path, bits, period, edge=2e-9, vdd=VDD, first=FIRST, clock=True):
     """Piecewise-linear bit waveform, each bit set just after the rising edge of p1."""
+    if clock:
+        (path.parent / "clock.dat").write_text(f"{first:.6e} {period:.6e}\n")
     lines = ["0 0"]
     level = 0.0
     for k, bit in enumerate(bits):
-        start = period / 2 + k * period + 5e-9
+        start = first + k * period + 5e-9
         new = vdd if bit > 0 else 0.0
         lines.append(f"{start:.12e} {level:.6f}")
         lines.append(f"{start + edge:.12e} {new:.6f}")
         level = new
-    lines.append(f"{period / 2 + len(bits) * period + period:.12e} {level:.6f}")
+    lines.append(f"{first + len(bits) * period + period:.12e} {level:.6f}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -77,18 +82,41 @@ def test_factor_of_two_is_caught(tmp_path):
 
 
 def test_wrong_clock_is_caught(tmp_path):
-    # a fast-mode waveform read as precision mode ends before its last sample
     write_waveform(tmp_path / "bit.dat", first_order_bits(0.5, 300), PERIODS[1])
-    assert run(tmp_path, 0.5, fast=0).returncode != 0
+    result = run(tmp_path, 0.5, fast=0)
+    assert result.returncode != 0
+    assert "does not belong" in result.stderr
+
+
+def test_missing_clock_timing_fails(tmp_path):
+    write_waveform(tmp_path / "bit.dat", first_order_bits(0.5, 300), PERIODS[1], clock=False)
+    result = run(tmp_path, 0.5)
+    assert result.returncode != 0
+    assert "no clock timing" in result.stderr
+
+
+def test_garbled_clock_timing_fails(tmp_path):
+    write_waveform(tmp_path / "bit.dat", first_order_bits(0.5, 300), PERIODS[1])
+    (tmp_path / "clock.dat").write_text("nan\n")
+    assert run(tmp_path, 0.5).returncode != 0
+
+
+def test_shifted_first_edge_is_used(tmp_path):
+    # bits laid from a first edge 10 us later are read where the clock file puts them
+    write_waveform(tmp_path / "bit.dat", first_order_bits(0.5, 300), PERIODS[1], first=13e-6)
+    values = figures(run(tmp_path, 0.5))
+    assert values["mean_error"] < 0.01
 
 
 def test_missing_file_fails(tmp_path):
+    (tmp_path / "clock.dat").write_text(f"{FIRST} {PERIODS[1]}\n")
     result = run(tmp_path, 0.5)
     assert result.returncode != 0
     assert "no waveform" in result.stderr
 
 
 def test_garbled_file_fails(tmp_path):
+    (tmp_path / "clock.dat").write_text(f"{FIRST} {PERIODS[1]}\n")
     (tmp_path / "bit.dat").write_text((CASES / "garbled_bit.dat").read_text())
     assert run(tmp_path, 0.5).returncode != 0
 

@@ -23,11 +23,26 @@ set vin [setting SIGNOFF_VIN]
 set fast [setting SIGNOFF_FAST]
 set vdd [setting SIGNOFF_VDD]
 if {$fast == 1} {
-    set period [expr {1.0 / 2.048e6}]
+    set expected [expr {1.0 / 2.048e6}]
 } elseif {$fast == 0} {
-    set period [expr {1.0 / 512e3}]
+    set expected [expr {1.0 / 512e3}]
 } else {
     fail "SIGNOFF_FAST must be 0 or 1, not $fast"
+}
+
+# CLOCK
+# The deck writes the time of the first rising clk edge after power-up and the period.
+set clock_path [file join $env(SIGNOFF_DIR) clock.dat]
+if {![file readable $clock_path]} { fail "no clock timing at $clock_path" }
+set f [open $clock_path r]
+set clock [string trim [read $f]]
+close $f
+if {[llength $clock] != 2 || ![string is double -strict [lindex $clock 0]] || ![string is double -strict [lindex $clock 1]]} {
+    fail "clock timing is not 'first period': $clock"
+}
+lassign $clock first period
+if {abs($period - $expected) > 1e-3 * $expected} {
+    fail "clock period $period s does not belong to fast = $fast"
 }
 
 # WAVEFORM
@@ -53,16 +68,16 @@ set count [llength $times]
 if {$count < 2} { fail "$path holds no waveform" }
 
 # SAMPLES
-# The bit is decided at the rising edge of p1 (clk high from half a period on) and read in the
-# middle of the following p2, three quarters of a cycle later.
-set last [expr {$period / 2 + ($discard + $averaged - 1) * $period + 0.75 * $period}]
+# The bit is decided at the rising edge of p1 (clk high) and read in the middle of the
+# following p2, three quarters of a cycle later.
+set last [expr {$first + ($discard + $averaged - 1) * $period + 0.75 * $period}]
 if {[lindex $times end] < $last} {
     fail "waveform ends at [lindex $times end] s, before the last sample at $last s"
 }
 set index 0
 set sum 0
 for {set k 0} {$k < $discard + $averaged} {incr k} {
-    set t [expr {$period / 2 + $k * $period + 0.75 * $period}]
+    set t [expr {$first + $k * $period + 0.75 * $period}]
     while {$index < $count - 2 && [lindex $times [expr {$index + 1}]] < $t} { incr index }
     set t0 [lindex $times $index]
     set t1 [lindex $times [expr {$index + 1}]]

@@ -1,23 +1,23 @@
 ports {vdd io} {vss io} {inp in} {inn in} {refp in} {refn in} {vcm in} {vbn in} {vbnc in} {vbp in} {vbpc in} {fast in} {p1 in} {p1b in} {p1d in} {p1db in} {p2 in} {p2b in} {p2d in} {p2db in} {ch in} {chb in} {dp in} {dpb in} {dn in} {dnb in} {x2p in} {x2n in} {outp out} {outn out}
 
 # INPUT PAIR
-nmos M1A folda gatea tail vss {w=48u l=0.5u ng=8} "gm 0.9 mS at 70 uA"
-nmos M1B foldb gateb tail vss {w=48u l=0.5u ng=8} "gm 0.9 mS at 70 uA"
+nmos M1A folda gatea tail vss {w=48u l=1u ng=8} "gm 1 mS at 70 uA, low gds"
+nmos M1B foldb gateb tail vss {w=48u l=1u ng=8} "gm 1 mS at 70 uA, low gds"
 
 # TAIL
 nmos M2 tail vbn vss vss {w=56u l=2u ng=14} "14 units, 140 uA fast"
 
 # PMOS SOURCES
-pmos M3A folda vbp vdd vdd {w=168u l=2u ng=14} "14 units, tail current each"
-pmos M3B foldb vbp vdd vdd {w=168u l=2u ng=14} "14 units, tail current each"
+pmos M3A folda vbp vdd vdd {w=168u l=2u ng=14} "14 units, tail current per side"
+pmos M3B foldb vbp vdd vdd {w=168u l=2u ng=14} "14 units, tail current per side"
 
 # PMOS CASCODES
-pmos M4A outp vbpc pcasa vdd {w=84u l=0.5u ng=7} "7 units for the 70 uA branch"
-pmos M4B outn vbpc pcasb vdd {w=84u l=0.5u ng=7} "7 units for the 70 uA branch"
+pmos M4A outp vbpc pcasa vdd {w=168u l=0.5u ng=14} "half density, headroom for M3"
+pmos M4B outn vbpc pcasb vdd {w=168u l=0.5u ng=14} "half density, headroom for M3"
 
 # NMOS CASCODES
-nmos M5A outp vbnc ncasa vss {w=28u l=0.5u ng=7} "7 units for the 70 uA branch"
-nmos M5B outn vbnc ncasb vss {w=28u l=0.5u ng=7} "7 units for the 70 uA branch"
+nmos M5A outp vbnc ncasa vss {w=56u l=0.5u ng=14} "half density, headroom for M6"
+nmos M5B outn vbnc ncasb vss {w=56u l=0.5u ng=14} "half density, headroom for M6"
 
 # NMOS SINKS
 nmos M6A sinka cmfb vss vss {w=28u l=2u ng=7} "7 units, set by CMFB"
@@ -25,13 +25,13 @@ nmos M6B sinkb cmfb vss vss {w=28u l=2u ng=7} "7 units, set by CMFB"
 
 # INPUT CHOPPER
 nmos MNCI1 sump ch gatea vss {w=1u l=0.45u ng=1} "small, equal on both sides"
-pmos MPCI1 sump chb gatea vdd {w=2u l=0.45u ng=1} "small, equal on both sides"
+pmos MPCI1 sump chb gatea vdd {w=1u l=0.45u ng=1} "small, equal on both sides"
 nmos MNCI2 sumn ch gateb vss {w=1u l=0.45u ng=1} "small, equal on both sides"
-pmos MPCI2 sumn chb gateb vdd {w=2u l=0.45u ng=1} "small, equal on both sides"
+pmos MPCI2 sumn chb gateb vdd {w=1u l=0.45u ng=1} "small, equal on both sides"
 nmos MNCI3 sumn chb gatea vss {w=1u l=0.45u ng=1} "small, equal on both sides"
-pmos MPCI3 sumn ch gatea vdd {w=2u l=0.45u ng=1} "small, equal on both sides"
+pmos MPCI3 sumn ch gatea vdd {w=1u l=0.45u ng=1} "small, equal on both sides"
 nmos MNCI4 sump chb gateb vss {w=1u l=0.45u ng=1} "small, equal on both sides"
-pmos MPCI4 sump ch gateb vdd {w=2u l=0.45u ng=1} "small, equal on both sides"
+pmos MPCI4 sump ch gateb vdd {w=1u l=0.45u ng=1} "small, equal on both sides"
 
 # FOLDING NODE CHOPPER
 pmos MCF1 folda chb pcasa vdd {w=24u l=0.45u ng=4} "low drop at 70 uA, near vdd"
@@ -105,19 +105,23 @@ cmim CIN6 sumn outn {w=18.2u l=18.2u} "0.5 pF unit"
 cmim CIN7 sumn outn {w=18.2u l=18.2u} "0.5 pF unit"
 cmim CIN8 sumn outn {w=18.2u l=18.2u} "0.5 pF unit"
 
+# COMPENSATION
+cmim CK1 outp outn {w=12.85u l=12.85u} "0.25 pF each way, PM above switch zero"
+cmim CK2 outn outp {w=12.85u l=12.85u} "0.25 pF each way, PM above switch zero"
+
 # SAMPLING SWITCHES
 nmos MNS1P inp p1d botp vss {w=4u l=0.45u ng=1} "bottom plate, 1 kohm source"
 pmos MPS1P inp p1db botp vdd {w=8u l=0.45u ng=1} "bottom plate, 1 kohm source"
 nmos MNS1N inn p1d botn vss {w=4u l=0.45u ng=1} "bottom plate, 1 kohm source"
 pmos MPS1N inn p1db botn vdd {w=8u l=0.45u ng=1} "bottom plate, 1 kohm source"
-nmos MNS2P vcm p1 topp vss {w=2u l=0.45u ng=1} "top plate, opens first"
-pmos MPS2P vcm p1b topp vdd {w=4u l=0.45u ng=1} "top plate, opens first"
-nmos MNS2N vcm p1 topn vss {w=2u l=0.45u ng=1} "top plate, opens first"
-pmos MPS2N vcm p1b topn vdd {w=4u l=0.45u ng=1} "top plate, opens first"
-nmos MNS3P topp p2 sump vss {w=4u l=0.45u ng=1} "in the loop, low resistance"
-pmos MPS3P topp p2b sump vdd {w=12u l=0.45u ng=1} "in the loop, low resistance"
-nmos MNS3N topn p2 sumn vss {w=4u l=0.45u ng=1} "in the loop, low resistance"
-pmos MPS3N topn p2b sumn vdd {w=12u l=0.45u ng=1} "in the loop, low resistance"
+nmos MNS2P vcm p1 topp vss {w=1u l=0.45u ng=1} "top plate, opens first"
+pmos MPS2P vcm p1b topp vdd {w=1u l=0.45u ng=1} "top plate, opens first"
+nmos MNS2N vcm p1 topn vss {w=1u l=0.45u ng=1} "top plate, opens first"
+pmos MPS2N vcm p1b topn vdd {w=1u l=0.45u ng=1} "top plate, opens first"
+nmos MNS3P topp p2 sump vss {w=1u l=0.45u ng=1} "in the loop, low resistance"
+pmos MPS3P topp p2b sump vdd {w=1u l=0.45u ng=1} "in the loop, low resistance"
+nmos MNS3N topn p2 sumn vss {w=1u l=0.45u ng=1} "in the loop, low resistance"
+pmos MPS3N topn p2b sumn vdd {w=1u l=0.45u ng=1} "in the loop, low resistance"
 
 # DAC SWITCHES
 nmos MND1P refp dp botp vss {w=6u l=0.45u ng=1} "in the loop, weak PMOS at refp"

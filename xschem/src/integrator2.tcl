@@ -1,15 +1,15 @@
 ports {vdd io} {vss io} {inp in} {inn in} {refp in} {refn in} {vcm in} {vbn in} {vbnc in} {vbp in} {vbpc in} {fast in} {p1 in} {p1b in} {p1d in} {p1db in} {p2 in} {p2b in} {p2d in} {p2db in} {dp in} {dpb in} {dn in} {dnb in} {outp out} {outn out}
 
 # INPUT PAIR
-nmos M1A folda sump tail vss {w=12u l=0.5u ng=2} "gm 0.25 mS at 20 uA"
-nmos M1B foldb sumn tail vss {w=12u l=0.5u ng=2} "gm 0.25 mS at 20 uA"
+nmos M1A folda sump tail vss {w=12u l=0.5u ng=2} "gm 0.3 mS at 20 uA"
+nmos M1B foldb sumn tail vss {w=12u l=0.5u ng=2} "gm 0.3 mS at 20 uA"
 
 # TAIL
 nmos M2 tail vbn vss vss {w=16u l=2u ng=4} "4 units, 40 uA fast"
 
 # PMOS SOURCES
-pmos M3A folda vbp vdd vdd {w=48u l=2u ng=4} "4 units, tail current each"
-pmos M3B foldb vbp vdd vdd {w=48u l=2u ng=4} "4 units, tail current each"
+pmos M3A folda vbp vdd vdd {w=48u l=2u ng=4} "4 units, tail current per side"
+pmos M3B foldb vbp vdd vdd {w=48u l=2u ng=4} "4 units, tail current per side"
 
 # PMOS CASCODES
 pmos M4A outp vbpc folda vdd {w=24u l=0.5u ng=2} "2 units for the 20 uA branch"

@@ -22,7 +22,32 @@ and works from -40 to 85 C.
 
 ## Results
 
-RESULTS
+Every leaf cell exists as first-cut sg13_hv transistors, but the whole modulator does not
+yet simulate to the end in ngspice, so the main function is not shown on transistors. At a
+fast clock edge a Newton iterate of the PSP model runs off to megavolts and the model
+returns NaN (see `doc/failures.rst`). The rows that need the whole loop, or the system
+benches that start from an operating point, are open in `signoff/pending`.
+
+Figures below come from `signoff sim signoff/hubsdm.toml BENCH --corner CORNER` on the
+schematics (with estimated wire loads), run on 2026-12-22 while designing. Nothing is
+extracted yet and the model is not built.
+
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| bias_startup (settle_us) | at most 20 us | 2.85 | 3.36 | 2.49 | met |
+| resonator_gain_fast | 0.0014 to 0.0018 | 0.00161 | 0.00160 | 0.00162 | met |
+| resonator_gain_precision | -0.0002 to 0.0002 | 0.000004 | -0.000002 | 0.000007 | met |
+| dac_weight_fast | 0.54 to 0.56 | 0.5499 | 0.5498 | 0.5499 | met |
+| dac_weight_precision | 0.49 to 0.51 | 0.4999 | 0.4999 | 0.4999 | met |
+| bitstream_typical, bitstream | within 0.03 | | | | open, the loop does not simulate to the end |
+| settling_fast | at most 180 ns | | | | open, no operating point with the real clock generator |
+| offset_chopped | within 200 uV, 3 sigma | | | | open, most samples have no operating point |
+| power_fast, power_precision | 2.0 mW, 0.5 mW (stretch) | | | | open, the loop does not simulate to the end |
+| OTA phase margins, common-mode steps | 60 degrees, 20%, 1% | | | | open, see `signoff/pending` |
+| model rows, agreement, decimator, flow | | | | | not built |
+
+The loop coefficients are least-squares fits over 10 cycles of the two integrators driven
+by a fixed bit pattern (`benches/coefficients.sp`).
 
 ## Ports
 
@@ -60,5 +85,7 @@ make test    # netlists the cells and runs the tests of the measurement scripts
 make signoff # the whole sign-off run, as CI makes it
 ```
 
-`make sim` prints `bit_mean` (the mean of the bitstream over 256 cycles after 32 are
-discarded, as plus or minus one) and `mean_error` against the input.
+`make sim` is meant to print `bit_mean` (the mean of the bitstream over 256 cycles after
+32 are discarded, as plus or minus one) and `mean_error` against the input. It does not
+yet: the run stops at a clock edge with ngspice's "timestep too small", and a whole run
+would need about an hour of CPU, against the ten minutes that the modulator bench is given.
