@@ -48,10 +48,9 @@ schematic, since no block is drawn yet.
        counted
      - serious
      - At least 37 uA per side of slew current at slow and cold
-     - settling_fast at every corner, printing the OTA1 tail current. Not measured yet,
-       because the bench finds no operating point with the real clock generator. Private
-       design runs with ideal stand-ins gave 117 ns with a 139 uA tail at typical and
-       158 ns with 79 uA at slow, both in fast mode.
+     - settling_fast at every corner, printing the OTA1 tail current: 145.8 ns with a
+       107.5 uA tail at slow and 101.5 ns with 190.3 uA at fast (``signoff sim``,
+       schematic). The typical run finds no operating point yet, so the row is open.
    * - 5
      - CI time exceeds the 30-minute aim
      - serious
@@ -64,7 +63,9 @@ schematic, since no block is drawn yet.
      - OTA1's input common mode follows the input common mode
      - serious
      - Input common-mode range of 1.35 to 1.65 V
-     - modulator and settling at 1.35 V and 1.65 V. Not run yet, for the reasons above.
+     - settling at 1.65 V (slow) and 1.35 V (fast): 138.5 ns and 104.4 ns, met. The
+       modulator rows at those inputs are open with the rest of the whole-loop rows, and
+       the typical-corner runs asked for here wait for them too.
    * - 7
      - A 24-bit output overflows at a decimation of 256
      - moderate
@@ -110,8 +111,8 @@ schematic, since no block is drawn yet.
      - serious
      - Project rows run the modulator at slow with 1.65 V and at fast with 1.35 V, and
        settling likewise
-     - bitstream_icm_high, bitstream_icm_low, settling_icm_high, settling_icm_low, open
-       in signoff/pending until the system benches run
+     - settling_icm_high and settling_icm_low are met. bitstream_icm_high and
+       bitstream_icm_low are open in signoff/pending with the other whole-loop rows.
    * - R4
      - A slow settling tail can pass when the final value is taken at the end of the
        phase

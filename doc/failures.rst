@@ -85,9 +85,11 @@ Whole modulator
   iterate. Tolerances, solver, integration method, iteration limits, gmin, a plain
   capacitor in place of cap_cmim and a recompiled model did not help. Two settings carried
   the whole loop through 20 cycles: ``reltol=1e-4`` after a held-clock power-up, and time
-  points forced every 0.2 ns for 40 ns after each clock edge. Neither is robust yet. The
-  first one still stopped at the second clock edge in fast mode after the integrators were
-  resized.
+  points forced every 0.2 ns for 40 ns after each clock edge. The first one still stopped
+  at the second clock edge in fast mode after the integrators were resized. The second one
+  carried one whole 288-cycle run at typical in fast mode (input +0.5, bitstream mean
+  0.500), in a deck kept outside the repository. The committed benches use the first one
+  for now.
 - **A whole run is far too slow for CI.** Both working settings cost 12 to 14 s of CPU a
   clock cycle, so a 288-cycle run takes about an hour against the 3.3 minutes the CI time
   budget allows. The clock generator alone is 178 of about 350 transistors, and each PSP

@@ -23,31 +23,43 @@ and works from -40 to 85 C.
 ## Results
 
 Every leaf cell exists as first-cut sg13_hv transistors, but the whole modulator does not
-yet simulate to the end in ngspice, so the main function is not shown on transistors. At a
-fast clock edge a Newton iterate of the PSP model runs off to megavolts and the model
-returns NaN (see `doc/failures.rst`). The rows that need the whole loop, or the system
-benches that start from an operating point, are open in `signoff/pending`.
+yet simulate to the end through the project's benches, so the main function is not signed
+off on transistors. At a fast clock edge a Newton iterate of the PSP model runs off to
+megavolts and the model returns NaN (see `doc/failures.rst`). Rows that need the whole
+loop, and benches that find no operating point at some corners, are open in
+`signoff/pending`.
 
-Figures below come from `signoff sim signoff/hubsdm.toml BENCH --corner CORNER` on the
-schematics (with estimated wire loads), run on 2026-12-22 while designing. Nothing is
+Figures below come from `signoff sim signoff/hubsdm.toml BENCH` on the schematics, with
+estimated wire loads, run on 2026-12-22 and 2026-12-23 while designing. Nothing is
 extracted yet and the model is not built.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
 | bias_startup (settle_us) | at most 20 us | 2.85 | 3.36 | 2.49 | met |
-| resonator_gain_fast | 0.0014 to 0.0018 | 0.00161 | 0.00160 | 0.00162 | met |
-| resonator_gain_precision | -0.0002 to 0.0002 | 0.000004 | -0.000002 | 0.000007 | met |
-| dac_weight_fast | 0.54 to 0.56 | 0.5499 | 0.5498 | 0.5499 | met |
+| settling_fast (settle_ns) | at most 180 ns | no op | 145.8 | 101.5 | open |
+| settling_icm_high, 1.65 V (settle_ns) | at most 180 ns | | 138.5 | | met |
+| settling_icm_low, 1.35 V (settle_ns) | at most 180 ns | | | 104.4 | met |
+| resonator_gain_fast | 0.0014 to 0.0018 | 0.00161 | 0.00160 | 0.00161 | met |
+| resonator_gain_precision | -0.0002 to 0.0002 | 0.000001 | -0.000001 | 0.000003 | met |
+| dac_weight_fast | 0.54 to 0.56 | 0.5499 | 0.5498 | 0.5500 | met |
 | dac_weight_precision | 0.49 to 0.51 | 0.4999 | 0.4999 | 0.4999 | met |
+| ota1_phase_margin, fast mode (deg) | at least 60 | no op | no op | 96.2 | open |
 | bitstream_typical, bitstream | within 0.03 | | | | open, the loop does not simulate to the end |
-| settling_fast | at most 180 ns | | | | open, no operating point with the real clock generator |
 | offset_chopped | within 200 uV, 3 sigma | | | | open, most samples have no operating point |
 | power_fast, power_precision | 2.0 mW, 0.5 mW (stretch) | | | | open, the loop does not simulate to the end |
-| OTA phase margins, common-mode steps | 60 degrees, 20%, 1% | | | | open, see `signoff/pending` |
+| common-mode steps | 20%, 1% | | | | open, no operating point at typical |
 | model rows, agreement, decimator, flow | | | | | not built |
 
-The loop coefficients are least-squares fits over 10 cycles of the two integrators driven
-by a fixed bit pattern (`benches/coefficients.sp`).
+The settling figures are from the last entry of the differential output into 0.01% of a
+full-reference step, against the value reached after p2 has been held for 3 us. The OTA1
+tail current during the step was 107.5 uA at slow and 190.3 uA at fast. The loop
+coefficients are least-squares fits over 10 cycles of the two integrators driven by a fixed
+bit pattern (`benches/coefficients.sp`).
+
+One whole-modulator run did reach the end, outside the project's benches: typical, fast
+mode, an input of +0.5, with time points forced every 0.2 ns for 40 ns after each clock
+edge. Its bitstream mean over 256 cycles after 32 discarded was 0.500, and it took about
+67 minutes of CPU. That deck is not in the repository, so the figure is no sign-off.
 
 ## Ports
 
