@@ -58,7 +58,8 @@ schematic, since no block is drawn yet.
      - Not met. A whole-modulator cycle costs 12 to 14 s of CPU (20-cycle runs at typical
        in fast mode, the only settings that got through), so a 288-cycle run takes about
        an hour against the 3.3 minutes the budget allows. CI gives the modulator bench
-       ten minutes a run, and the CI wall time is in the closing record of each run.
+       ten minutes a run. The whole CI run on a clean clone took 39 minutes on 8 cores, of
+       which ``signoff run`` took 2256 s, so the 30-minute aim is missed too.
    * - 6
      - OTA1's input common mode follows the input common mode
      - serious
