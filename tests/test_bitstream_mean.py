@@ -24,10 +24,14 @@ def first_order_bits(value, count):
 FIRST = 3e-6
 
 
+def write_clock(directory, period, first=FIRST):
+    (directory / "clock.dat").write_text(f"{first:.6e} {period:.6e}\n")
+
+
 def write_waveform(path, bits, period, edge=2e-9, vdd=VDD, first=FIRST, clock=True):
     """Piecewise-linear bit waveform, each bit set just after the rising edge of p1."""
     if clock:
-        (path.parent / "clock.dat").write_text(f"{first:.6e} {period:.6e}\n")
+        write_clock(path.parent, period, first)
     lines = ["0 0"]
     level = 0.0
     for k, bit in enumerate(bits):
@@ -109,14 +113,14 @@ def test_shifted_first_edge_is_used(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    (tmp_path / "clock.dat").write_text(f"{FIRST} {PERIODS[1]}\n")
+    write_clock(tmp_path, PERIODS[1])
     result = run(tmp_path, 0.5)
     assert result.returncode != 0
     assert "no waveform" in result.stderr
 
 
 def test_garbled_file_fails(tmp_path):
-    (tmp_path / "clock.dat").write_text(f"{FIRST} {PERIODS[1]}\n")
+    write_clock(tmp_path, PERIODS[1])
     (tmp_path / "bit.dat").write_text((CASES / "garbled_bit.dat").read_text())
     assert run(tmp_path, 0.5).returncode != 0
 
