@@ -270,3 +270,39 @@ T {1 pF off chip
 within 5 ns} 2820 128 0 0 0.2 0.2 {}
 T {estimated
 wire load} 3015 128 0 0 0.2 0.2 {}
+T {REGENERATION LOADS} -180 330 0 0 0.4 0.4 {}
+T {Each latch node carries 0.2 pF, which sets the regeneration time constant near 0.6 ns.
+Faster regeneration buys nothing at these clock rates, and a time constant below the
+simulation step at the decision made the Newton iteration of PSP run off.} -180 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -100 520 0 0 {name=CLA w=11.5u l=11.5u model=cap_cmim spiceprefix=X m=1}
+N -100 490 -100 460 {}
+N -100 460 -160 460 {}
+C {lab_pin.sym} -160 460 0 0 {name=l100 lab=latch_a}
+N -100 550 -100 580 {}
+N -100 580 -160 580 {}
+C {lab_pin.sym} -160 580 0 0 {name=l101 lab=vss}
+T {0.2 pF, slows the latch} -60 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 520 0 0 {name=CLB w=11.5u l=11.5u model=cap_cmim spiceprefix=X m=1}
+N 500 490 500 460 {}
+N 500 460 440 460 {}
+C {lab_pin.sym} 440 460 0 0 {name=l102 lab=latch_b}
+N 500 550 500 580 {}
+N 500 580 440 580 {}
+C {lab_pin.sym} 440 580 0 0 {name=l103 lab=vss}
+T {0.2 pF, slows the latch} 540 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 520 0 0 {name=CQ w=11.5u l=11.5u model=cap_cmim spiceprefix=X m=1}
+N 1560 490 1560 460 {}
+N 1560 460 1500 460 {}
+C {lab_pin.sym} 1500 460 0 0 {name=l104 lab=q}
+N 1560 550 1560 580 {}
+N 1560 580 1500 580 {}
+C {lab_pin.sym} 1500 580 0 0 {name=l105 lab=vss}
+T {0.2 pF, slows the SR latch} 1600 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2160 520 0 0 {name=CQB w=11.5u l=11.5u model=cap_cmim spiceprefix=X m=1}
+N 2160 490 2160 460 {}
+N 2160 460 2100 460 {}
+C {lab_pin.sym} 2100 460 0 0 {name=l106 lab=q_inv}
+N 2160 550 2160 580 {}
+N 2160 580 2100 580 {}
+C {lab_pin.sym} 2100 580 0 0 {name=l107 lab=vss}
+T {0.2 pF, slows the SR latch} 2200 560 0 0 0.2 0.2 {}
