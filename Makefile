@@ -5,25 +5,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/hubsdm.toml
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-REGENERATED := $(CELLS:%=build/sch/%.sch)
 
-.PHONY: all schematics netlists setup sim test signoff clean
+.PHONY: all netlists setup sim test signoff crossings clean
 .DELETE_ON_ERROR:
 
-all: netlists $(REGENERATED)
-
-schematics: $(CELLS:%=xschem/%.sch)
-
-# CI sets FROZEN, so that it netlists the committed schematics as they are and
-# the rebuilt check compares them with fresh ones in build/sch.
-ifndef FROZEN
-xschem/%.sch: xschem/src/%.tcl tools/mksch.tcl
-	tclsh tools/mksch.tcl $< $@
-endif
-
-build/sch/%.sch: xschem/src/%.tcl tools/mksch.tcl
-	@mkdir -p $(@D)
-	tclsh tools/mksch.tcl $< $@
+all: netlists
 
 netlists: $(NETLISTS)
 
@@ -45,6 +31,14 @@ test: setup all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# The bitstream at the ends of the input common-mode range, outside CI: the top of the
+# range at the slow corner and the bottom at the fast corner, in both modes.
+crossings: netlists
+	signoff sim $(CONFIG) modulator --corner slow --at fast=0,1 --at vin=0.5 --at icm=1.65 \
+	  --out build/signoff/crossings_icm_high
+	signoff sim $(CONFIG) modulator --corner fast --at fast=0,1 --at vin=0.5 --at icm=1.35 \
+	  --out build/signoff/crossings_icm_low
 
 clean:
 	rm -rf build

@@ -1,52 +1,36 @@
 Output common-mode steps of both OTAs with the switched-capacitor feedback running
 
-.param tclk={fast ? 488.28125n : 1953.125n}
-.param thigh={0.5*tclk}
-.param tstart={0.5*tclk}
-.param kstep=6
-.param tstep={tstart + kstep*tclk + 20n}
-.param thold=2u
-.param instep=0
-.param refstep=0
+.include benches/block_sources.spice
 
-* SUPPLY AND REFERENCES
-vdd vdd 0 {vdd}
-vrefp refp_src 0 pwl(0 2.1 {tstep} 2.1 {tstep+2n} {2.1+refstep})
-vrefn refn_src 0 pwl(0 0.9 {tstep} 0.9 {tstep+2n} {0.9+refstep})
-rrefp refp_src refp 200
-rrefn refn_src refn 200
-vmode fast 0 {fast*vdd}
+.param tclk = {fast ? 488.28125n : 1953.125n}
+.param thigh = {0.5 * tclk}
+.param tstart = {tpower + tclk - thigh}
+.param kstep = 6
+.param tstep = {tstart + kstep * tclk + 20n}
+.param thold = 2u
+.param instep = 0
+.param refstep = 0
 
-* INPUT
-vin in_src 0 pwl(0 1.5 {tstep} 1.5 {tstep+2n} {1.5+instep})
-rinp in_src inp 1k
-rinn in_src inn 1k
+* REFERENCES AND INPUT
+vrefp refp_source 0 pwl(0 0 {tramp} 2.1 {tstep} 2.1 {tstep + 2n} {2.1 + refstep})
+rrefp refp_source refp 200
+vrefn refn_source 0 pwl(0 0 {tramp} 0.9 {tstep} 0.9 {tstep + 2n} {0.9 + refstep})
+rrefn refn_source refn 200
+vin in_source 0 pwl(0 0 {tramp} 1.5 {tstep} 1.5 {tstep + 2n} {1.5 + instep})
+rinp in_source inp 1k
+rinn in_source inn 1k
 
 * CLOCK AND BIT
 * The clock stops low after the p1 that holds the step, so the p2 after it goes on and
 * the output common mode reaches the value that the residual is taken against.
-vclk clk_src 0 pulse(0 {vdd} {tstart} 2n 2n {thigh-2n} {tclk} {kstep+1})
-rclk clk_src clk 50
-vbit bit_src 0 pulse(0 {vdd} {tstart+30n} 2n 2n {tclk-2n} {2*tclk})
-rbit bit_src bit 1k
-
-* BLOCKS
-xbias vdd 0 fast vbn vbnc vbp vbpc vcm bias
-xclock vdd 0 clk bit p1 p1b p1d p1db p2 p2b p2d p2db ch chb dp dpb dn dnb cmp clock_generator
-xint1 vdd 0 inp inn refp refn vcm vbn vbnc vbp vbpc fast p1 p1b p1d p1db p2 p2b p2d p2db
-+ ch chb dp dpb dn dnb x2p x2n x1p x1n integrator1
-xint2 vdd 0 x1p x1n refp refn vcm vbn vbnc vbp vbpc fast p1 p1b p1d p1db p2 p2b p2d p2db
-+ dp dpb dn dnb x2p x2n integrator2
-xquant vdd 0 x2p x2n cmp bit_quant quantizer
-
-* START-UP STATE
-* The summing nodes and the common-mode feedback nodes have no DC path, so the operating
-* point is pinned near the steady state and released at the start of the transient.
-.ic v(xint1.sump)={vdd/2} v(xint1.sumn)={vdd/2} v(x1p)={vdd/2} v(x1n)={vdd/2} v(xint1.cmfb)=0.93
-.ic v(xint2.sump)={vdd/2} v(xint2.sumn)={vdd/2} v(x2p)={vdd/2} v(x2n)={vdd/2} v(xint2.cmfb)=0.93
+vhold clk_hold 0 pwl(0 0 {tramp} {vdd} {tpower} {vdd} {tpower + 2n} 0)
+vclk clk_source clk_hold pulse(0 {vdd} {tstart} 2n 2n {thigh - 2n} {tclk} {kstep + 1})
+rclk clk_source clk 50
+vbit bit_source 0 pulse(0 {vdd} {tstart + 30n} 2n 2n {tclk - 2n} {2 * tclk})
+rbit bit_source bit 1k
 
 .options method=gear reltol=1e-5
-.tran 0.5n {tstart + kstep*tclk + thigh + thold}
+.tran 0.5n {tstart + kstep * tclk + thigh + thold} 0 10n uic
 .save v(x1p) v(x1n) v(x2p) v(x2n) v(p2) v(vdd)
 
 .control
@@ -69,7 +53,7 @@ alterparam instep=0.15
 alterparam refstep=-0.1
 reset
 run
-let half = v(vdd)[0]/2
+let half = v(vdd)[length(time) - 1]/2
 meas tran start when v(p2)=$&half rise=last
 let last = start - 1n
 meas tran previous when v(p2)=$&half rise=last to=$&last
@@ -107,6 +91,12 @@ echo "ota1_residual_pct = $&ota1_residual"
 echo "ota2_kick_mv = $&kick2_mv"
 echo "ota2_overshoot_pct = $&ota2_overshoot"
 echo "ota2_residual_pct = $&ota2_residual"
+
+* RUN STATISTICS
+rusage time
+rusage totiter
+rusage accept
+rusage rejected
 .endc
 
 .end

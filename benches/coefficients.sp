@@ -2,8 +2,6 @@ Loop coefficients of integrator1 and integrator2 from a bit-pattern run
 
 .param tclk = {fast > 0.5 ? 488.28125n : 1953.125n}
 .param thigh = {tclk / 2}
-.param tramp = 1u
-.param tpower = 3u
 .param tstart = {tpower - thigh}
 .param tbit = {tstart + 30n}
 .param cycles = 12
@@ -13,15 +11,13 @@ Loop coefficients of integrator1 and integrator2 from a bit-pattern run
 .csparam first = {tstart}
 .csparam count = {cycles}
 
-* SUPPLY, REFERENCES AND MODE
-* The operating point of the four blocks does not converge (neither integrator has DC
-* feedback), so every source ramps up from zero and the run starts with uic.
-vdd vdd 0 pwl(0 0 {tramp} {vdd})
+.include benches/block_sources.spice
+
+* REFERENCES
 vrefp refp_source 0 pwl(0 0 {tramp} 2.1)
 rrefp refp_source refp 200
 vrefn refn_source 0 pwl(0 0 {tramp} 0.9)
 rrefn refn_source refn 200
-vmode fast 0 pwl(0 0 {tramp} {fast * vdd})
 
 * INPUT AT ZERO, 1.5 V COMMON MODE
 vin in_source 0 pwl(0 0 {tramp} 1.5)
@@ -54,22 +50,14 @@ vbit bit_source 0 pwl(0 0 {tramp} {vdd}
 + {tbit+11*tclk} 0 {tbit+11*tclk+2n} {vdd})
 rbit bit_source bit 1k
 
-* BLOCKS
-xbias vdd 0 fast vbn vbnc vbp vbpc vcm bias
-xclock vdd 0 clk bit p1 p1b p1d p1db p2 p2b p2d p2db ch chb dp dpb dn dnb cmp clock_generator
-xint1 vdd 0 inp inn refp refn vcm vbn vbnc vbp vbpc fast p1 p1b p1d p1db p2 p2b p2d p2db
-+ ch chb dp dpb dn dnb x2p x2n x1p x1n integrator1
-xint2 vdd 0 x1p x1n refp refn vcm vbn vbnc vbp vbpc fast p1 p1b p1d p1db p2 p2b p2d p2db
-+ dp dpb dn dnb x2p x2n integrator2
-
 * Every node gets a 1 Tohm shunt, because the run otherwise stopped with a timestep too
 * small while the supply ramped. Its leakage is a nearly constant charge a cycle, which
 * the constant of the fit takes up.
 .options method=gear reltol=1e-4 rshunt=1e12
 .save v(x1p) v(x1n) v(x2p) v(x2n) v(vcm) v(bit) v(vdd)
 
-* The step is held to 10 ns in both modes. A precision-mode limit of tclk / 50 stopped
-* the run at a clock edge with a timestep too small.
+* The step windows of the block sources bound the step where internal edges happen, and
+* 10 ns holds it between them.
 .tran 1n {tstop} 0 10n uic
 
 .control
@@ -220,6 +208,12 @@ else
 end
 
 end
+
+* RUN STATISTICS
+rusage time
+rusage totiter
+rusage accept
+rusage rejected
 .endc
 
 .end

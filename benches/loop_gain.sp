@@ -1,7 +1,5 @@
 Differential loop gain of both OTAs in their integrating configuration, clock held in p2
 
-.param vshift={vdd/2 - 0.92}
-
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
 vrefp refp_src 0 2.1
@@ -34,17 +32,18 @@ xquant vdd 0 x2p x2n cmp bit_quant quantizer
 * The summing nodes and the common-mode feedback node have no DC path in p2. Resistors of
 * 1 Gohm across each integrating capacitor and from the shifted outputs to the feedback
 * node set the operating point and act only below 100 Hz. The shift stands for the charge
-* that the switched-capacitor feedback keeps on its capacitors (vcm - vbn).
+* that the switched-capacitor feedback keeps on its capacitors, vcm - vbn, and is taken
+* from the running bias, so the output common mode sits where the feedback holds it.
 rdc1p xint1.sump x1p 1G
 rdc1n xint1.sumn x1n 1G
-vsh1p x1p sh1p {vshift}
-vsh1n x1n sh1n {vshift}
+esh1p x1p sh1p vcm vbn 1
+esh1n x1n sh1n vcm vbn 1
 rcm1p sh1p xint1.cmfb 1G
 rcm1n sh1n xint1.cmfb 1G
 rdc2p xint2.sump x2p 1G
 rdc2n xint2.sumn x2n 1G
-vsh2p x2p sh2p {vshift}
-vsh2n x2n sh2n {vshift}
+esh2p x2p sh2p vcm vbn 1
+esh2n x2n sh2n vcm vbn 1
 rcm2p sh2p xint2.cmfb 1G
 rcm2n sh2n xint2.cmfb 1G
 
@@ -61,6 +60,12 @@ iout2 x2n x2p dc 0 ac 0
 * passive network, so the OTA forward term is g = y21 - y12, and the loop gain is the return
 * ratio of g, T = -g y12 / (y11 y22 - y12^2).
 op
+let ota1_cm = (v(x1p) + v(x1n))/2
+let ota2_cm = (v(x2p) + v(x2n))/2
+let vcm_op = v(vcm)
+echo "ota1_cm_v = $&ota1_cm"
+echo "ota2_cm_v = $&ota2_cm"
+echo "vcm_v = $&vcm_op"
 
 * OTA1
 alter isum1 acmag=1

@@ -16,6 +16,12 @@ Hubsdm modulator at a DC input
 run
 echo "$&first $&period" > clock.dat
 wrdata bit.dat v(bit)
+
+* RUN STATISTICS
+rusage time
+rusage totiter
+rusage accept
+rusage rejected
 .endc
 
 .end

@@ -18,4 +18,14 @@ Hubsdm supply power over whole clock cycles
 .meas tran supply_current avg i(vsupply) from={tstart} to={tstop}
 .meas tran power_mw param = '-supply_current * vdd * 1e3'
 
+.control
+run
+
+* RUN STATISTICS
+rusage time
+rusage totiter
+rusage accept
+rusage rejected
+.endc
+
 .end

@@ -40,6 +40,14 @@ Clock generator
   Gmin stepping, source stepping and the transient operating point all failed, and cutting
   the NOR feedback loop of the non-overlap generator made it converge. The benches set
   ``rshunt=1e12``, a 1 Tohm shunt on every node, which moves no figure.
+- **The first generator set about 1000 of the 1086 time points of a modulator cycle.** Its
+  178 transistors switched in many separate stages (delay lines loaded with MOS gates,
+  gap chains, matched pre-drivers and pass gates). It was replaced by a generator of 64
+  transistors and four cap_cmim ramp capacitors, in which each event is one slow ramp and
+  one or two fast stages: the non-overlap NAND and NOR are fed from the delayed phases,
+  each delayed phase is one long-channel inverter on a capacitor, and the chop divider is
+  a clocked-inverter toggle with weak keepers. The first 24 cycles cost 166 s of CPU in
+  place of 362 s at the same 1 ns step limit.
 
 Quantizer
 ---------
@@ -81,19 +89,66 @@ Whole modulator
   (vdd, refp, inp or clk) was only the first one in the list. A shim around the PSP
   model's evaluation showed the cause: at a fast edge a Newton iterate runs off to tens of
   volts and then to megavolts, where the model returns NaN, and every smaller step after
-  that fails too. PSP as compiled for ngspice has no voltage limiting, so nothing stops the
-  iterate. Tolerances, solver, integration method, iteration limits, gmin, a plain
-  capacitor in place of cap_cmim and a recompiled model did not help. Two settings carried
-  the whole loop through 20 cycles: ``reltol=1e-4`` after a held-clock power-up, and time
-  points forced every 0.2 ns for 40 ns after each clock edge. The first one still stopped
-  at the second clock edge in fast mode after the integrators were resized. The second one
-  carried one whole 288-cycle run at typical in fast mode (input +0.5, bitstream mean
-  0.500), in a deck kept outside the repository. The committed benches use the first one
-  for now.
-- **A whole run is far too slow for CI.** Both working settings cost 12 to 14 s of CPU a
-  clock cycle, so a 288-cycle run takes about an hour against the 3.3 minutes the CI time
-  budget allows. The clock generator alone is 178 of about 350 transistors, and each PSP
-  evaluation costs about 5 us.
+  that fails too, because ngspice retries from the last iterate. PSP as compiled for
+  ngspice has no voltage limiting, so nothing stops the iterate. Tolerances, solver,
+  integration method, iteration limits, gmin, a plain capacitor in place of cap_cmim and
+  a recompiled model did not help. Gear integration, ``reltol=1e-4`` and a step held to
+  1 ns where internal edges happen carried the whole loop, and the benches now get that
+  step from bench-side breakpoint sources (step windows) instead of a 1 ns limit on the
+  whole run.
+- **A whole run was far too slow for CI.** The first circuit cost 12 to 14 s of CPU a
+  clock cycle, about 70 minutes for 288 cycles in fast mode. The new clock generator, the
+  step windows and ``trtol=20`` brought it to about 20 minutes (design review, Run
+  time).
+- **The supply-ramp window set no breakpoints.** A pulse source whose width is zero gives
+  ngspice no corners at all, so the power-up ran with the 10 ns limit, and the phases
+  bench stopped at 0.38 us at the slow corner. The window is now a pulse whose rise, width
+  and fall are equal, which puts a corner every 1 ns, and it lasts until the clock is
+  released.
+- **A corner spacing of 2.5 ns in the windows lost one 288-cycle run in four.** The
+  precision-mode run at -0.25 and typical stopped 79 cycles in, 12 ns after a rising clk
+  edge. The corners are now 1 ns apart.
+- **Runs still stopped at the comparator decision.** With 1 ns corners the precision-mode
+  run at -0.25 and the fast corner stopped 220 cycles in, again about 12 ns after a
+  rising clk edge. The shim counted iterates beyond 50 V in the StrongARM devices only,
+  31 of them in the first 60 cycles of that run. The latch regenerated with a time
+  constant of about 54 ps, shorter than the 80 to 150 ps steps taken at the decision, and
+  a step near the time constant leaves the Newton matrix almost singular. 0.2 pF on each
+  latch node moved the runaway iterates into the NOR SR latch (92 in 60 cycles), and
+  0.2 pF on q and q_inv as well left none (0 in 60 cycles, at fast and precision mode,
+  typical and fast corners). The quantizer now carries those four capacitors, which set
+  its regeneration time constant near 0.6 ns. The decision still settles within 5 ns of
+  the comparator clock, against about 200 ns before the bit is used.
+- **A 40 ns step limit between windows in precision mode stopped the run at a clk edge.**
+  The step fell from 40 ns to 0.1 ns at the edge's breakpoint. The limit stays at 10 ns,
+  and the windows start 3 ns before each edge.
+- **KLU stopped in the supply ramp.** ``.option klu`` ended the run at 0.29 us with a
+  timestep too small, and two other KLU runs had not finished after 6 minutes, so the
+  benches keep the default solver.
+- **A reference run in precision mode ran a different bitstream from its first cycle.**
+  The comparator makes its first decision during the power-up, with x2 near zero, so
+  that decision follows the step sequence of the power-up. A reference with another
+  step limit ran a different, equally valid bitstream. The reference now shares the
+  power-up and forces 0.2 ns steps only from the release of the clock on.
+
+Block benches
+-------------
+
+- **loop_gain found no operating point at typical and slow.** With the new clock generator
+  it converged at typical and fast. At slow it converged once the common-mode stand-in
+  followed the running bias, v(vcm) - v(vbn), in place of the fixed vdd/2 - 0.92 V,
+  which had held the outputs up to 165 mV away from the common mode that the feedback
+  keeps.
+- **cm_step found no operating point at slow.** Gmin stepping, source stepping and the
+  transient operating point all failed. The block benches (settling, offset, cm_step,
+  coefficients) now start from a supply ramp with uic, as the modulator benches do, and
+  share benches/block_sources.spice.
+- **The offset bench drove x2 into its rail.** Its bit pattern started one cycle late, so
+  the first two p2 phases after power-up both took a positive DAC step, x1 swung about
+  -0.6 V in place of zero, and x2 ran to -2.8 V differential. The fast-mode mean offset
+  was 76 uV and 3 sigma about it 188 uV, which failed the row. With the pattern started
+  at the first p2, x2 stays within 0.7 V, and the fast-mode samples gave a mean of
+  -4 uV and a sigma of 58 uV.
 
 Loop coefficient bench
 ----------------------
