@@ -92,11 +92,12 @@ echo "ota2_kick_mv = $&kick2_mv"
 echo "ota2_overshoot_pct = $&ota2_overshoot"
 echo "ota2_residual_pct = $&ota2_residual"
 
-* RUN STATISTICS
+* RUN STATISTICS (totalcputime prints the elapsed time of the whole deck)
 rusage time
 rusage totiter
 rusage accept
 rusage rejected
+rusage totalcputime
 .endc
 
 .end

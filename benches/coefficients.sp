@@ -209,11 +209,12 @@ end
 
 end
 
-* RUN STATISTICS
+* RUN STATISTICS (totalcputime prints the elapsed time of the whole deck)
 rusage time
 rusage totiter
 rusage accept
 rusage rejected
+rusage totalcputime
 .endc
 
 .end

@@ -124,6 +124,10 @@ let pm2 = 180 + phase2
 let ugf2_mhz = ugf2/1e6
 echo "ota2_pm_deg = $&pm2"
 echo "ota2_ugf_mhz = $&ugf2_mhz"
+
+* RUN STATISTICS
+* elapsed time of the whole deck
+rusage totalcputime
 .endc
 
 .end

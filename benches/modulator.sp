@@ -17,11 +17,12 @@ run
 echo "$&first $&period" > clock.dat
 wrdata bit.dat v(bit)
 
-* RUN STATISTICS
+* RUN STATISTICS (totalcputime prints the elapsed time of the whole deck)
 rusage time
 rusage totiter
 rusage accept
 rusage rejected
+rusage totalcputime
 .endc
 
 .end

@@ -71,11 +71,12 @@ meas tran x1_last find x1 at=$&tlast
 let offset = 1e6 * (x1_last - x1_first + resonator) / (4 * groups * 0.5)
 echo "offset_uv = $&offset"
 
-* RUN STATISTICS
+* RUN STATISTICS (totalcputime prints the elapsed time of the whole deck)
 rusage time
 rusage totiter
 rusage accept
 rusage rejected
+rusage totalcputime
 .endc
 
 .end

@@ -59,11 +59,12 @@ meas tran chop_fifth when v(xdut.ch)=$&half cross=5 from=$&settled
 let chop_period = (chop_fifth - chop_first) / (4 * period)
 echo "chop_period_cycles = $&chop_period"
 
-* RUN STATISTICS
+* RUN STATISTICS (totalcputime prints the elapsed time of the whole deck)
 rusage time
 rusage totiter
 rusage accept
 rusage rejected
+rusage totalcputime
 .endc
 
 .end

@@ -70,11 +70,12 @@ meas tran tail_avg avg tail from=$&tp2 to=$&tstop
 let tail_ua = 1e6 * tail_avg
 echo "tail_ua = $&tail_ua"
 
-* RUN STATISTICS
+* RUN STATISTICS (totalcputime prints the elapsed time of the whole deck)
 rusage time
 rusage totiter
 rusage accept
 rusage rejected
+rusage totalcputime
 .endc
 
 .end

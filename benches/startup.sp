@@ -107,6 +107,10 @@ end
 if failed = 0
   echo "settle_us = $&worst"
 end
+
+* RUN STATISTICS
+* elapsed time of the whole deck
+rusage totalcputime
 .endc
 
 .end
