@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 specification and the plan. Their findings, the fix taken into the plan and the run
 that now covers each are below. A second reading of the plan added the cases R1 to R4.
 Figures name the run that made them. All transistor figures so far are from the
-schematic, since no block is drawn yet.
+schematic, since no block is drawn yet. "CI run of commit X" is a whole ``.ci/run`` on
+a clean clone of that commit on this machine's 8 cores, read from its sign-off logs.
 
 .. list-table::
    :header-rows: 1
@@ -29,11 +30,11 @@ schematic, since no block is drawn yet.
      - serious
      - Output choppers at the PMOS and at the NMOS cascode sources, so every OTA1
        device is chopped
-     - offset_chopped (30 samples a mode), not measured yet because most samples find
-       no operating point with the real bias and clock generator. Private design runs
-       with ideal stand-ins for those two cells, at typical in fast mode, gave -71, -35,
-       -68 and +20 uV chopped (4 samples) and 2584, 1537 and 595 uV with the chop held
-       static (3 samples, before the last resizing). These are no sign-off figures.
+     - offset_chopped, 30 mismatch samples a mode at typical (CI run of commit e721c8a,
+       schematic): mean -5.2 uV and sigma 47.4 uV in precision mode, mean -3.6 uV and
+       sigma 58.4 uV in fast mode, so mean plus or minus 3 sigma spans -147.4 to 137.0 uV
+       and -178.7 to 171.4 uV: met. The same samples with the chop held static have not
+       been run with this bench.
    * - 3
      - A 100 us supply ramp cannot show the 20 us start-up limit, and the planted
        start-up fault escapes
@@ -41,32 +42,32 @@ schematic, since no block is drawn yet.
      - 2 us ramp, timed from the start of the ramp, worst of that and a core held off
        by .ic
      - bias_startup at every corner, worst of the ramp and the held-off case: 2.85, 3.36
-       and 2.49 us at typical, slow and fast (``signoff sim``, schematic). With the
-       start-up gate tied off, a trial ``signoff run --only faults`` saw the row fail.
+       and 2.49 us at typical, slow and fast (CI run of commit e721c8a, schematic). With
+       the start-up gate tied off, a trial ``signoff run --only faults`` saw the row fail;
+       the planted fault itself is not built yet and is listed.
    * - 4
      - Settling misses 180 ns once the summing-node kick and the cold bias current are
        counted
      - serious
      - At least 37 uA per side of slew current at slow and cold
-     - settling_fast at every corner, printing the OTA1 tail current: 145.8 ns with a
-       107.5 uA tail at slow and 101.5 ns with 190.3 uA at fast (``signoff sim``,
-       schematic). The typical run finds no operating point yet, so the row is open.
+     - settling_fast at every corner, printing the OTA1 tail current: 120.5 ns with a
+       142.2 uA tail at typical, 144.6 ns with 107.7 uA at slow and 99.4 ns with
+       190.3 uA at fast (CI run of commit e721c8a, schematic): met.
    * - 5
      - CI time exceeds the 30-minute aim
      - serious
      - Run times measured and stated
-     - Not met. A whole-modulator cycle costs 12 to 14 s of CPU (20-cycle runs at typical
-       in fast mode, the only settings that got through), so a 288-cycle run takes about
-       an hour against the 3.3 minutes the budget allows. CI gives the modulator bench
-       ten minutes a run. The whole CI run on a clean clone took 39 minutes on 8 cores, of
-       which ``signoff run`` took 2256 s, so the 30-minute aim is missed too.
+     - Not met. The whole CI run on a clean clone took 51 minutes on 8 cores (CI run of
+       commit e721c8a) and 66 minutes with other jobs on the machine (CI run of commit 389717c). It is within
+       CI's 120-minute limit and 770 CPU minutes, but not within 30 minutes; the whole
+       modulator runs take 240 of its 400 CPU minutes (CI time, below).
    * - 6
      - OTA1's input common mode follows the input common mode
      - serious
      - Input common-mode range of 1.35 to 1.65 V
-     - settling at 1.65 V (slow) and 1.35 V (fast): 138.5 ns and 104.4 ns, met. The
-       modulator rows at those inputs are open with the rest of the whole-loop rows, and
-       the typical-corner runs asked for here wait for them too.
+     - settling at 1.65 V (slow) and 1.35 V (fast): 137.3 ns and 102.3 ns (CI run of
+       commit e721c8a), met. The modulator at those inputs runs in ``make crossings``
+       outside CI: met in both modes (Input common-mode crossings, below).
    * - 7
      - A 24-bit output overflows at a decimation of 256
      - moderate
@@ -112,8 +113,9 @@ schematic, since no block is drawn yet.
      - serious
      - Project rows run the modulator at slow with 1.65 V and at fast with 1.35 V, and
        settling likewise
-     - settling_icm_high and settling_icm_low are met. bitstream_icm_high and
-       bitstream_icm_low are open in signoff/pending with the other whole-loop rows.
+     - settling_icm_high and settling_icm_low in CI, met. The bitstream at both ends runs
+       in ``make crossings``, outside CI, where the plan has it: met in both modes (Input
+       common-mode crossings, below).
    * - R4
      - A slow settling tail can pass when the final value is taken at the end of the
        phase
@@ -121,3 +123,547 @@ schematic, since no block is drawn yet.
      - The settling bench holds p2 for microseconds after the measured step and takes
        that output as the final value
      - settling_fast
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read device by device and bench by bench, and its whole-loop runs
+were diagnosed in scratch copies. The OTAs, the chopper placement, the phase order and the
+charge balance were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 12
+     - The whole loop stops with "timestep too small" at internal edges, where PSP, which
+       has no Newton limiting, runs off to NaN
+     - serious
+     - Step windows: bench-side breakpoint sources that hold the step to 1 ns through the
+       power-up and from 3 ns before to 33 ns after each clk edge. The comparator and SR
+       latch nodes carry 0.2 pF each, which moves their regeneration time constant from
+       about 54 ps to about 0.6 ns, above the steps taken at the decision.
+     - modulator at every corner in both modes at +0.5 and -0.25, 288 cycles: all twelve
+       bitstream means within 0.0078 of the input (CI run of commit e721c8a). The
+       reference comparison below.
+   * - 13
+     - A 288-cycle run costs 70 CPU minutes in fast mode and 105 in precision mode
+     - serious
+     - A clock generator of 64 transistors and four ramp capacitors, the step windows and
+       trtol 20
+     - Run time, below: 18.6 to 19.6 CPU minutes in fast mode, within 20, and 20.3 to
+       21.7 in precision mode, over 20 (CI run of commit e721c8a).
+   * - 14
+     - The stability benches find no operating point at typical and slow
+     - serious
+     - loop_gain converges with the new generator and the running common-mode shift.
+       cm_step and the other block benches start from a supply ramp with uic and need no
+       operating point.
+     - loop_gain and cm_step at every corner in both modes (CI run of commit e721c8a).
+       At slow, ota1_pm_deg is 107.6 in precision and 100.7 in fast mode, and ota2_pm_deg
+       96.5 and 101.8 (Stability at every corner, below).
+   * - 15
+     - loop_gain holds the output common mode at a fixed offset
+     - moderate
+     - The shift is v(vcm) - v(vbn) of the running bias, through a controlled source behind
+       the 1 Gohm paths, and the output common mode is printed
+     - loop_gain at every corner: both output common modes within 3.7 mV of vcm (CI run
+       of commit e721c8a)
+   * - 16
+     - The schematics are written by a script
+     - moderate
+     - Every .sch is drawn in the xschem editor and is the only source. The writer and its
+       descriptions are removed.
+     - The netlists of bias, integrator1, integrator2 and quantizer were compared with
+       the ones written from the descriptions, line by line after sorting: the same
+       devices, parameters and nets, and the same port lines. The quantizer then gained
+       its four load capacitors (finding 12).
+   * - 17
+     - A short agreement record cannot resolve 0.02
+     - serious
+     - Densities corrected by the first-integrator state
+     - agreement, not built yet and listed with the model
+   * - 18
+     - CI fits its 120 minutes only at a run time not yet reached
+     - serious
+     - Run times measured per bench, each bench's minutes set to 1.8 to 1.95 times its
+       longest run, the offset bench cut to two chop periods after two warm-up cycles,
+       and the bitstream at the ends of the input common-mode range moved to
+       ``make crossings``
+     - CI time, below
+   * - 19
+     - Single NMOS switches as a speed lever
+     - moderate
+     - Every integrator switch stays a transmission gate
+     - The integrator netlists, unchanged
+
+
+Run time of the whole modulator
+-------------------------------
+
+Every lever was measured on the first 24 cycles after a 3 us power-up, at typical, with an
+input of +0.5, with ``rusage`` (accepted and rejected points, iterations). CPU times
+are from ``/usr/bin/time`` with up to eight runs on the machine's eight cores at once, so
+they carry a few percent of load noise. These are design runs on the schematic, outside
+the repository's benches except for the last rows.
+
+.. list-table:: Fast mode, 24 cycles
+   :header-rows: 1
+
+   * - Lever
+     - CPU (s)
+     - Accepted
+     - Rejected
+     - Iterations
+   * - First circuit, 178-device clock generator, 1 ns step limit
+     - 362
+     - 36,434
+     - 10,271
+     - 150,134
+   * - New clock generator, 1 ns step limit
+     - 166
+     - 27,231
+     - 5,852
+     - 100,374
+   * - Step windows, 2.5 ns corners for 40 ns after each edge, 10 ns limit between
+     - 137
+     - 18,098
+     - 5,837
+     - 82,188
+   * - trtol 20
+     - 112
+     - 13,417
+     - 3,925
+     - 61,622
+   * - Windows cut to 30 ns (the supply-ramp window still set no corners)
+     - 96
+     - 12,670
+     - 3,971
+     - 59,906
+   * - Corners 1 ns apart in the windows and through the supply ramp
+     - 111
+     - 20,219
+     - 3,169
+     - 75,736
+
+.. list-table:: Precision mode, 24 cycles
+   :header-rows: 1
+
+   * - Lever
+     - CPU (s)
+     - Accepted
+     - Rejected
+     - Iterations
+   * - First circuit, 1 ns step limit
+     - 396
+     - 72,893
+     - 5,824
+     - 203,581
+   * - New generator, 2.5 ns corners for 40 ns, 10 ns limit between, trtol 20
+     - 113
+     - 16,945
+     - 3,985
+     - 69,085
+   * - Corners 1 ns apart in the windows and through the supply ramp
+     - 124
+     - 23,893
+     - 3,178
+     - 82,634
+
+Levers that did not hold:
+
+- ``.option klu`` stopped in the supply ramp, and two more KLU runs had not finished
+  after 6 minutes.
+- Corners 2.5 ns apart lost one 288-cycle run in four at the comparator decision, and
+  1 ns corners one in eight, until the latch loads went in (design failures, Whole
+  modulator).
+- A 40 ns limit between windows in precision mode stopped the run at a clk edge after 7
+  cycles.
+
+The final benches, with the latch loads and the windows from 3 ns before each edge, cost
+88 s in fast mode (19,907 points, 1,383 rejected, 56,878 iterations) and 90 s in precision
+mode (21,511 points, 1,354 rejected, 59,436 iterations) for 10 cycles with the same
+power-up. About three quarters of the CPU is the loading of the PSP devices (``Matrix load
+time`` against the total), so the cost follows the number of iterations, and the floor
+is the integrators' own settling at 1 ns steps inside the windows. Precision mode spends
+more points between the windows, where the 10 ns limit sets the step through 1.9 us of
+each cycle.
+
+One 288-cycle run of ``benches/modulator.sp`` at each corner, mode and input, from the
+CI run of commit e721c8a: CPU time as sampled from ``/proc`` during the run, with eight
+runs at once on the eight cores, and points and iterations from ``rusage`` in each run's
+log (schematic).
+
+.. list-table:: 288 cycles, CI run of commit e721c8a
+   :header-rows: 1
+
+   * - Corner
+     - Mode
+     - Input
+     - CPU (min)
+     - Accepted
+     - Rejected
+     - Iterations
+   * - typical
+     - fast
+     - 0.5
+     - 18.6
+     - 195,416
+     - 37,190
+     - 772,688
+   * - typical
+     - fast
+     - -0.25
+     - 19.0
+     - 198,840
+     - 37,430
+     - 788,498
+   * - typical
+     - precision
+     - 0.5
+     - 20.3
+     - 237,361
+     - 36,481
+     - 852,058
+   * - typical
+     - precision
+     - -0.25
+     - 20.8
+     - 242,373
+     - 38,182
+     - 877,271
+   * - slow
+     - fast
+     - 0.5
+     - 19.3
+     - 198,277
+     - 39,776
+     - 798,317
+   * - slow
+     - fast
+     - -0.25
+     - 19.6
+     - 201,540
+     - 41,454
+     - 817,776
+   * - slow
+     - precision
+     - 0.5
+     - 20.9
+     - 241,373
+     - 40,191
+     - 883,430
+   * - slow
+     - precision
+     - -0.25
+     - 21.7
+     - 244,948
+     - 42,737
+     - 908,081
+   * - fast
+     - fast
+     - 0.5
+     - 18.8
+     - 195,557
+     - 36,301
+     - 767,233
+   * - fast
+     - fast
+     - -0.25
+     - 18.9
+     - 196,980
+     - 36,836
+     - 779,431
+   * - fast
+     - precision
+     - 0.5
+     - 20.6
+     - 238,322
+     - 36,837
+     - 854,387
+   * - fast
+     - precision
+     - -0.25
+     - 21.1
+     - 240,144
+     - 37,554
+     - 867,414
+
+Fast mode is within the run-time aim of 20 CPU minutes at every corner. Precision mode is over it, by
+1.5 % at best (20.3 minutes at typical and +0.5) and by 8.5 % at worst (21.7 minutes at
+slow and -0.25). Three recorded attempts to go further failed: corners 2.5 ns apart in the
+windows, a 40 ns limit between windows in precision mode, and KLU (above, and design
+failures, Whole modulator). What limits it is the device evaluation: in the power run at
+typical in fast mode (``signoff sim``, 40 cycles), 156.8 s of the 200.6 s of transient
+analysis was matrix load, that is PSP evaluation, so the cost follows the number of
+iterations. Precision mode spends its extra points between the windows, where the 10 ns
+limit sets the step through 1.9 us of each cycle and a longer limit stopped the run.
+
+
+Reference run
+-------------
+
+The reference is the same deck with one more bench-side source that puts a breakpoint
+every 0.2 ns from the release of the clock on, so it shares the power-up and with it the
+comparator's first decision. Over the first 10 cycles at typical and +0.5, x1 and x2 at
+the end of every p1 and p2 were compared (scratch design runs, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Largest difference of x1 and x2
+     - Bits
+     - CPU, bench against reference
+   * - Fast
+     - 0.033 mV
+     - all 10 equal
+     - 88 s against 414 s
+   * - Precision
+     - 0.061 mV
+     - all 10 equal
+     - 90 s against 1,512 s
+
+A first reference with a 0.2 ns limit on the whole run ran another bitstream in precision
+mode from its first cycle, because the comparator decides during the power-up from x2
+near zero. That comparison did not count.
+
+Clock phases
+------------
+
+``benches/phases.sp`` runs the whole modulator in fast mode with a 45 % clock duty and p2
+on the short half, and reads one cycle after four settled ones (CI run of commit e721c8a,
+schematic). The gap is from a delayed phase falling to the other phase rising, the delay
+is that of p1d after p1 and p2d after p2 over both edges, and the chop toggle sits in the
+gap before p2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Project limit
+     - Typical
+     - Slow
+     - Fast
+   * - Non-overlap gap (ns)
+     - at least 3
+     - 6.21
+     - 6.30
+     - 5.65
+   * - Delay of p1d and p2d (ns)
+     - at least 2
+     - 4.03
+     - 3.97
+     - 3.85
+   * - Chop toggle after p1 falls (ns)
+     - at least 0.2
+     - 0.87
+     - 1.03
+     - 0.78
+   * - Chop toggle before p2 rises (ns)
+     - at least 2
+     - 9.84
+     - 10.66
+     - 9.07
+   * - Chop toggles per clock cycle
+     - 0.99 to 1.01
+     - 1
+     - 1
+     - 1
+   * - p2 high time (ns)
+     - at least 195
+     - 208.9
+     - 207.9
+     - 209.8
+
+Stability at every corner
+-------------------------
+
+``benches/loop_gain.sp`` breaks no loop: it injects a current at the summing nodes and at
+the outputs of each OTA in its integrating configuration with the real switches and
+capacitors, and takes the return ratio of the OTA's forward term. The common-mode
+stand-in is v(vcm) - v(vbn) of the running bias, and the output common mode is printed
+beside each margin. Figures from the CI run of commit e721c8a (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mode
+     - ota1_pm_deg
+     - ota2_pm_deg
+     - OTA1 output CM - vcm (mV)
+     - OTA2 output CM - vcm (mV)
+   * - typical
+     - precision
+     - 106.5
+     - 95.5
+     - 0.9
+     - 0.7
+   * - typical
+     - fast
+     - 98.6
+     - 100.4
+     - 2.3
+     - 1.9
+   * - slow
+     - precision
+     - 107.6
+     - 96.5
+     - 0.1
+     - -0.1
+   * - slow
+     - fast
+     - 100.7
+     - 101.8
+     - 1.4
+     - 1.0
+   * - fast
+     - precision
+     - 105.0
+     - 94.8
+     - 2.1
+     - 1.8
+   * - fast
+     - fast
+     - 96.0
+     - 99.4
+     - 3.7
+     - 3.2
+
+``benches/cm_step.sp`` found its start at every corner in both modes from the supply
+ramp: the largest overshoot was 2.7 % (OTA1, fast corner, precision mode) against 20 %,
+and the largest residual at the end of the phase 0.15 % (OTA2, slow corner, precision
+mode) against 1 %, in the same CI run.
+
+Input common-mode crossings
+---------------------------
+
+``make crossings`` runs the whole modulator for 288 cycles at an input of +0.5 at the two
+ends of the input common-mode range, where the plan puts them: 1.65 V at the slow corner
+and 1.35 V at the fast corner, in both modes (``make crossings`` on 2026-12-23, with the
+same cell netlists and deck as commit e721c8a, schematic). It runs outside CI. Each block's shortest bench at
+the kit's crossings is not built yet and is listed as crossings_blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input common mode
+     - Mode
+     - Bitstream mean
+     - Error (limit 0.03)
+     - CPU (min)
+   * - slow
+     - 1.65 V
+     - precision
+     - 0.500
+     - 0
+     - 29.9
+   * - slow
+     - 1.65 V
+     - fast
+     - 0.500
+     - 0
+     - 27.7
+   * - fast
+     - 1.35 V
+     - precision
+     - 0.492
+     - 0.0078
+     - 29.0
+   * - fast
+     - 1.35 V
+     - fast
+     - 0.500
+     - 0
+     - 26.7
+
+The CPU times are each run's ``rusage`` analysis time, taken with other runs on the
+machine, so they are longer than the CI figures above.
+
+CI time
+-------
+
+CPU seconds of every ngspice run, sampled from ``/proc`` during the CI run of commit
+e721c8a, summed by bench; each bench's ``minutes`` in ``signoff/hubsdm.toml`` is 1.8 to
+1.95 times its longest run, as measured there or, for phases, loop_gain and startup, in
+single ``signoff sim`` runs with other runs on the machine (90.3 s, 16.8 s and 3.9 s
+elapsed), which were longer.
+
+.. list-table:: CI run of commit e721c8a
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run (s)
+     - CPU (min)
+     - minutes
+   * - modulator (288 cycles)
+     - 12
+     - 1302
+     - 239.6
+     - 40
+   * - offset (30 samples a mode)
+     - 60
+     - 96
+     - 84.0
+     - 3
+   * - cm_step
+     - 6
+     - 295
+     - 27.5
+     - 9.5
+   * - settling
+     - 5
+     - 226
+     - 18.0
+     - 7
+   * - power
+     - 2
+     - 417
+     - 13.7
+     - 7
+   * - coefficients
+     - 6
+     - 113
+     - 10.9
+     - 3.5
+   * - phases
+     - 3
+     - 75
+     - 3.7
+     - 2.8
+   * - loop_gain
+     - 6
+     - 11
+     - 0.8
+     - 0.5
+   * - startup
+     - 3
+     - 1.4
+     - 0.05
+     - 0.12
+
+In that run each power run ran its transient twice (design failures, Block benches), so
+its 417 s hold two runs; one run takes 226 s. The whole CI run took 51 minutes of wall
+time and 401.9 CPU minutes (user and system time of all children, from ``times``), of
+which ``signoff run`` took 3060 s.
+
+The CI run of commit 389717c, with the power deck run once and the time limits above, was
+green: ``signoff run`` ended in SIGNOFF OPEN, with only rows that are not built yet
+failing, bitstream_typical met, and every figure equal to that of the earlier run, now
+with power_fast at 1.409 mW and power_precision at 0.712 mW. It took 65.6 minutes of wall
+time and 508 CPU minutes (506.1 user, 2.0 system). The layout work on the drawn core
+(Magic, KLayout and one ngspice run) shared the machine during it, so every run took
+longer than in the earlier run: 23.8 to 29.0 CPU minutes a
+288-cycle modulator run, and 1.18 to 1.32 times the earlier CPU time for every bench
+that runs longer than a minute.
+Both runs are within CI's 120 minutes and 770 CPU minutes, and both miss the aim of 30
+minutes. Its per-run list also holds one settling run of that layout work, which was not
+part of CI; the CI script now samples only runs below its own build folder.

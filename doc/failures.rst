@@ -149,6 +149,12 @@ Block benches
   was 76 uV and 3 sigma about it 188 uV, which failed the row. With the pattern started
   at the first p2, x2 stays within 0.7 V, and the fast-mode samples gave a mean of
   -4 uV and a sigma of 58 uV.
+- **The power bench ran its transient twice and printed no power.** In batch mode,
+  ngspice runs the deck's ``.tran`` once more after a control-block ``run`` when the deck
+  has ``.meas`` lines. The second ``.meas ... param`` failed to evaluate, so the CI run of
+  the earlier commit had no power_fast value, and the precision-mode run reached its
+  7-minute limit in the second transient. The power deck now has no control block:
+  batch mode runs it once, and ``.options acct`` prints its statistics.
 
 Loop coefficient bench
 ----------------------

@@ -22,44 +22,50 @@ and works from -40 to 85 C.
 
 ## Results
 
-Every leaf cell exists as first-cut sg13_hv transistors, but the whole modulator does not
-yet simulate to the end through the project's benches, so the main function is not signed
-off on transistors. At a fast clock edge a Newton iterate of the PSP model runs off to
-megavolts and the model returns NaN (see `doc/failures.rst`). Rows that need the whole
-loop, and benches that find no operating point at some corners, are open in
-`signoff/pending`.
-
-Figures below come from `signoff sim signoff/hubsdm.toml BENCH` on the schematics, with
-estimated wire loads, run on 2026-12-22 and 2026-12-23 while designing. Nothing is
-extracted yet and the model is not built.
+Every leaf cell exists as first-cut sg13_hv transistors, and the whole modulator runs 288
+clock cycles to the end at every corner in both modes. The figures below are from the
+schematics, with estimated wire loads, in the CI run of commit e721c8a on a clean clone
+(2026-12-23), except the two power figures, which are from the CI run of commit
+389717c (whose other figures are the same). Nothing is extracted yet, and the model, the decimator and its flow are not
+built; their rows are open in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| bias_startup (settle_us) | at most 20 us | 2.85 | 3.36 | 2.49 | met |
-| settling_fast (settle_ns) | at most 180 ns | no op | 145.8 | 101.5 | open |
-| settling_icm_high, 1.65 V (settle_ns) | at most 180 ns | | 138.5 | | met |
-| settling_icm_low, 1.35 V (settle_ns) | at most 180 ns | | | 104.4 | met |
-| resonator_gain_fast | 0.0014 to 0.0018 | 0.00161 | 0.00160 | 0.00161 | met |
-| resonator_gain_precision | -0.0002 to 0.0002 | 0.000001 | -0.000001 | 0.000003 | met |
-| dac_weight_fast | 0.54 to 0.56 | 0.5499 | 0.5498 | 0.5500 | met |
-| dac_weight_precision | 0.49 to 0.51 | 0.4999 | 0.4999 | 0.4999 | met |
-| ota1_phase_margin, fast mode (deg) | at least 60 | no op | no op | 96.2 | open |
-| bitstream_typical, bitstream | within 0.03 | | | | open, the loop does not simulate to the end |
-| offset_chopped | within 200 uV, 3 sigma | | | | open, most samples have no operating point |
-| power_fast, power_precision | 2.0 mW, 0.5 mW (stretch) | | | | open, the loop does not simulate to the end |
-| common-mode steps | 20%, 1% | | | | open, no operating point at typical |
+| bitstream_typical, bitstream: error of the mean at +0.5 and -0.25, both modes | at most 0.03 | 0.0078 | 0.0078 | 0.0078 | met |
+| settling_fast (ns) | at most 180 | 120.5 | 144.6 | 99.4 | met |
+| settling_icm_high, 1.65 V (ns) | at most 180 | | 137.3 | | met |
+| settling_icm_low, 1.35 V (ns) | at most 180 | | | 102.3 | met |
+| offset_chopped, mean plus or minus 3 sigma of 30 samples (uV) | within 200 | -178.7 to 171.4 (fast mode), -147.4 to 137.0 (precision) | | | met |
+| power_fast (mW) | at most 2.0 | 1.409 | | | met |
+| power_precision (mW), stretch | at most 0.5 | 0.712 | | | missed |
+| ota1_phase_margin (deg), worst mode | at least 60 | 98.6 | 100.7 | 96.0 | met |
+| ota2_phase_margin (deg), worst mode | at least 60 | 95.5 | 96.5 | 94.8 | met |
+| OTA1 common-mode step: overshoot, residual (%) | 20, 1 | 2.39, 0.04 | 1.88, 0.08 | 2.70, 0.02 | met |
+| OTA2 common-mode step: overshoot, residual (%) | 20, 1 | 0.04, 0.07 | 0.63, 0.15 | 2.34, 0.03 | met |
+| bias_startup (us) | at most 20 | 2.85 | 3.36 | 2.49 | met |
+| resonator_gain_fast | 0.0014 to 0.0018 | 0.00162 | 0.00161 | 0.00163 | met |
+| resonator_gain_precision | -0.0002 to 0.0002 | 0.000009 | 0.000006 | 0.000012 | met |
+| dac_weight_fast | 0.54 to 0.56 | 0.5507 | 0.5505 | 0.5508 | met |
+| dac_weight_precision | 0.49 to 0.51 | 0.5007 | 0.5005 | 0.5008 | met |
+| phase_gap (ns) | at least 3 | 6.21 | 6.30 | 5.65 | met |
+| phase_delay (ns) | at least 2 | 4.03 | 3.97 | 3.85 | met |
+| chop_after_p1, chop_before_p2 (ns) | 0.2, 2 | 0.87, 9.84 | 1.03, 10.66 | 0.78, 9.07 | met |
+| integration_window, p2 at 45 % duty (ns) | at least 195 | 208.9 | 207.9 | 209.8 | met |
 | model rows, agreement, decimator, flow | | | | | not built |
 
-The settling figures are from the last entry of the differential output into 0.01% of a
-full-reference step, against the value reached after p2 has been held for 3 us. The OTA1
-tail current during the step was 107.5 uA at slow and 190.3 uA at fast. The loop
-coefficients are least-squares fits over 10 cycles of the two integrators driven by a fixed
-bit pattern (`benches/coefficients.sp`).
+The bitstream row gives the worst error of the 288-cycle mean (32 cycles discarded, 256
+averaged) over both modes and both inputs; every run's mean is 0, or one bit in 256 away
+from the input. The common-mode step figures are the worse of the two modes. The offset
+samples with the chop held static have not been run. `make crossings` runs the bitstream
+at the ends of the input common-mode range outside CI: at 1.65 V and slow, and at 1.35 V
+and fast, every error was 0 or 0.0078 (`doc/design_review.rst`, Input common-mode
+crossings).
 
-One whole-modulator run did reach the end, outside the project's benches: typical, fast
-mode, an input of +0.5, with time points forced every 0.2 ns for 40 ns after each clock
-edge. Its bitstream mean over 256 cycles after 32 discarded was 0.500, and it took about
-67 minutes of CPU. That deck is not in the repository, so the figure is no sign-off.
+A 288-cycle modulator run costs 18.6 to 19.6 CPU minutes in fast mode and 20.3 to 21.7
+in precision mode, which is over the run-time aim of 20 minutes. The whole CI run took
+51 minutes of wall time and 402 CPU minutes on 8 cores (commit e721c8a),
+and 66 minutes and 508 CPU minutes with other jobs on the machine (commit 389717c). Both are in the design
+review, with the levers that brought a run down from 70 and 105 minutes.
 
 ## Ports
 
@@ -76,13 +82,17 @@ edge. Its bitstream mean over 256 cycles after 32 discarded was 0.500, and it to
 
 | Path | Contents |
 |---|---|
-| `xschem/src/*.tcl` | cell descriptions, one leaf cell a file, with the reason for each size |
-| `xschem/*.sch` | xschem schematics, generated from the descriptions by `tools/mksch.tcl` (`make schematics`) |
+| `xschem/*.sch` | the leaf cells as xschem schematics, drawn in the editor and the only source, with the reason for each size beside the device |
 | `spice/hubsdm.spice` | the top level |
-| `benches/` | ngspice benches, one for each transistor row |
-| `tools/` | the schematic writer and the bitstream measurement |
+| `benches/` | ngspice benches, one for each transistor row; `hubsdm_sources.spice` and `block_sources.spice` hold the supply ramp, the sources and the step windows that the whole-loop and block benches share |
+| `tools/` | the bitstream measurement |
 | `signoff/` | sign-off configuration, the locked limits and the open items (`signoff/pending`) |
+| `tests/` | tests of the bitstream measurement, with their inputs in `tests/cases/` |
 | `doc/` | design review and failure notes |
+
+The quantizer carries 0.2 pF cap_cmim loads on its latch and SR latch nodes, which slow
+its regeneration to about 0.6 ns so that the simulator's Newton iterations converge at
+the decision (`doc/failures.rst`, Whole modulator).
 
 ## Use
 
@@ -92,12 +102,12 @@ from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item i
 open list in `signoff/pending`.
 
 ```
-make sim     # netlists the cells and runs the modulator at typical, fast = 0, vin = 0.5
-make test    # netlists the cells and runs the tests of the measurement scripts
-make signoff # the whole sign-off run, as CI makes it
+make sim       # netlists the cells and runs the modulator at typical, fast = 0, vin = 0.5
+make test      # netlists the cells and runs the tests of the measurement scripts
+make signoff   # the whole sign-off run, as CI makes it
+make crossings # the modulator at the ends of the input common-mode range, outside CI
 ```
 
-`make sim` is meant to print `bit_mean` (the mean of the bitstream over 256 cycles after
-32 are discarded, as plus or minus one) and `mean_error` against the input. It does not
-yet: the run stops at a clock edge with ngspice's "timestep too small", and a whole run
-would need about an hour of CPU, against the ten minutes that the modulator bench is given.
+`make sim` prints `bit_mean` (the mean of the bitstream over 256 cycles after 32 are
+discarded, as plus or minus one) and `mean_error` against the input. It takes about 20
+CPU minutes, and `make crossings` four such runs one after the other.
