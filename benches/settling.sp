@@ -44,7 +44,7 @@ rbit bit_source bit 1k
 * Settling to 0.01% of 0.6 V needs a tighter reltol than the system benches.
 .options method=gear reltol=1e-6
 .tran 0.2n {tstart + (ncycles - 0.45) * tclk + thold} 0 1n uic
-.save v(x1p) v(x1n) v(p2) v(vdd) @n.xint1.xm2.nsg13_hv_nmos[ids]
+.save v(x1p) v(x1n) v(p2) v(vdd)
 
 .control
 run
@@ -62,13 +62,6 @@ meas tran tin when error=$&band fall=last from=$&tp2
 
 let settle = (tin - tp2) * 1e9
 echo "settle_ns = $&settle"
-
-* OTA1 TAIL CURRENT OVER THE STEP
-let tail = @n.xint1.xm2.nsg13_hv_nmos[ids]
-let tstop = tp2 + 180n
-meas tran tail_avg avg tail from=$&tp2 to=$&tstop
-let tail_ua = 1e6 * tail_avg
-echo "tail_ua = $&tail_ua"
 
 * RUN STATISTICS (totalcputime prints the elapsed time of the whole deck)
 rusage time

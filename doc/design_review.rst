@@ -107,7 +107,9 @@ a clean clone of that commit on this machine's 8 cores, read from its sign-off l
        the core extracted
      - serious
      - The extracted-core offset and modulator rows go with the drawn core
-     - not built yet and listed (integrator1_extracted_rows)
+     - The core is drawn and passes DRC and LVS, and settling_core runs on its extracted
+       netlist (Drawn core, below). The whole-loop rows still run on the schematic, and
+       stay listed (integrator1_extracted_rows).
    * - R3
      - The input common-mode range is never simulated away from 1.5 V
      - serious
@@ -404,6 +406,62 @@ analysis was matrix load, that is PSP evaluation, so the cost follows the number
 iterations. Precision mode spends its extra points between the windows, where the 10 ns
 limit sets the step through 1.9 us of each cycle and a longer limit stopped the run.
 
+
+Drawn core
+----------
+
+integrator1 is drawn by ``layout/integrator1.tcl`` with the kit's device generators and
+explicit wiring. From the top, the rows are the OTA's PMOS sources and cascodes, its NMOS
+sinks and cascodes, the input pair with the tail, the switches (each PMOS over its NMOS),
+the small capacitors and the capacitor array. The two halves are mirrored about the
+centre line, so every A device has its B device at the same distance from it.
+
+- The input pair is ten two-finger units in the order dummy A B B A A B B A dummy, and
+  the tail transistor is split into two halves, one on each side.
+- Cs (4 + 4 units) and Ci (8 + 8 units) share one 4 x 6 common-centroid block of
+  cap_cmim units inside a ring of 24 dummy units, so the centroid of every capacitor is
+  the centre of the array.
+- Each row has its own tie ring, and the dummies are tied to vss.
+- Every port is labelled on Metal3 in the top cell.
+
+.. image:: integrator1_layout.png
+   :width: 300
+
+``signoff run signoff/integrator1.toml`` on 2026-12-23 (before the commit that adds the
+layout) gave zero DRC errors in the kit's KLayout deck, an LVS match against the
+schematic without its estimated wire loads, and the extracted netlist (capacitance only)
+with 1,943 fF of wiring capacitance. The area is 51,371 um2 (about 197 x 261 um). The
+planted Cs unit swap made LVS fail, and the faults check passed. The estimated wire loads
+of the schematic came to 150 fF, and the largest extracted nets are outp and outn (276 and
+273 fF), sump and sumn (162 and 161 fF) and botp and botn (146 and 145 fF).
+
+.. list-table:: settling_core, fast mode, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Extracted (ns)
+     - Schematic (ns)
+     - Limit (ns)
+   * - typical
+     - 128.6
+     - 120.5
+     - at most 180
+   * - slow
+     - 153.0
+     - 144.6
+     - at most 180
+   * - fast
+     - 107.3
+     - 99.4
+     - at most 180
+
+The schematic figures are from the CI run of commit e721c8a. The sign-off still reads
+settling_core as met on the schematic, because the bench drives the core with the bias,
+clock generator, integrator2 and quantizer, which have no layout, so the row stays listed.
+The extracted core has one transistor per finger, 242 in all, and a settling run takes
+about 400 s against 220 s on the schematic. The whole-loop benches of hubsdm therefore
+stay on the schematic, with its estimated wire loads, until their time limits and the CI
+budget have been measured on the extracted core.
 
 Reference run
 -------------

@@ -156,6 +156,31 @@ Block benches
   7-minute limit in the second transient. The power deck now has no control block:
   batch mode runs it once, and ``.options acct`` prints its statistics.
 
+Integrator1 layout
+------------------
+
+- **A single-finger device got a gate strap that shorted both contact columns.** The
+  kit's generator draws the strap with ``conn_gates 1`` even for one finger. The script
+  sets it only for devices with more than one finger.
+- **A gate stub shorted the PMOS drain columns to the gate.** With ``conn_gates 1`` the
+  gate label is ``G``, not ``G0``, and a failed ``findlabel`` leaves the box where it was,
+  so the stub started at the wrong height. DRC passed, since overlapping shapes are no
+  spacing error, and LVS caught it. The script looks up ``G`` on those devices.
+- **The generator's Metal2 gate strap sat 0.105 um from the column vias (M2.b, 0.21 um).**
+  The column vias now end short of the strap (``viasrc`` and ``viadrn``), and one
+  continuous Metal2 strap runs over the gate contacts.
+- **LVS counted 55 NMOS against 54.** Dummy input-pair fingers with drain and source on
+  the tail were kept as devices. Every dummy terminal is now on vss, so LVS drops them.
+- **No top plate could leave a MIM unit on TopMetal1.** MIM.e keeps TopMetal1 0.6 um from
+  a MIM edge, even where it crosses it, so every top plate goes up to TopMetal2. The
+  smallest capacitor's pad is widened to 1.935 um so a TopVia2 fits.
+- **Flattening dropped the port labels.** ``flatten -nolabels`` removes them all, while
+  ``-dotoplabels`` keeps the top cell's labels and drops the generators'.
+- **The settling bench voided every run on the extracted core.** It read the OTA1 tail
+  current from the device ``xint1.xm2``, and the extracted netlist renumbers its
+  devices, so the vector did not exist. The tail current print was removed. The tail
+  currents of the schematic runs stay in the design review.
+
 Loop coefficient bench
 ----------------------
 

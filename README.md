@@ -51,7 +51,14 @@ built; their rows are open in `signoff/pending`.
 | phase_delay (ns) | at least 2 | 4.03 | 3.97 | 3.85 | met |
 | chop_after_p1, chop_before_p2 (ns) | 0.2, 2 | 0.87, 9.84 | 1.03, 10.66 | 0.78, 9.07 | met |
 | integration_window, p2 at 45 % duty (ns) | at least 195 | 208.9 | 207.9 | 209.8 | met |
+| settling_core, extracted integrator1 (ns) | at most 180 | 128.6 | 153.0 | 107.3 | met on the extracted core, listed (see below) |
 | model rows, agreement, decimator, flow | | | | | not built |
+
+integrator1 is drawn (`layout/integrator1.tcl`, 51,371 um2) and passes DRC and LVS in
+`signoff run signoff/integrator1.toml`, whose settling_core figures above are on its
+extracted netlist (2026-12-23). That row stays listed, because the bench around the core
+holds four cells that have no layout. Every other figure is from the schematics, with
+estimated wire loads.
 
 The bitstream row gives the worst error of the 288-cycle mean (32 cycles discarded, 256
 averaged) over both modes and both inputs; every run's mean is 0, or one bit in 256 away
@@ -83,11 +90,13 @@ review, with the levers that brought a run down from 70 and 105 minutes.
 | Path | Contents |
 |---|---|
 | `xschem/*.sch` | the leaf cells as xschem schematics, drawn in the editor and the only source, with the reason for each size beside the device |
+| `layout/integrator1.tcl` | the drawn core, a Magic script (`make layout`) |
 | `spice/hubsdm.spice` | the top level |
 | `benches/` | ngspice benches, one for each transistor row; `hubsdm_sources.spice` and `block_sources.spice` hold the supply ramp, the sources and the step windows that the whole-loop and block benches share |
-| `tools/` | the bitstream measurement |
+| `tools/` | the bitstream measurement and the layout picture (`doc/integrator1_layout.png`) |
+| `crossings/` | the configuration of the runs outside CI (`make crossings`, `make offset-static`) |
 | `signoff/` | sign-off configuration, the locked limits and the open items (`signoff/pending`) |
-| `tests/` | tests of the bitstream measurement, with their inputs in `tests/cases/` |
+| `tests/` | tests of the bitstream measurement, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review and failure notes |
 
 The quantizer carries 0.2 pF cap_cmim loads on its latch and SR latch nodes, which slow
@@ -104,7 +113,8 @@ open list in `signoff/pending`.
 ```
 make sim       # netlists the cells and runs the modulator at typical, fast = 0, vin = 0.5
 make test      # netlists the cells and runs the tests of the measurement scripts
-make signoff   # the whole sign-off run, as CI makes it
+make layout    # draws integrator1 in Magic
+make signoff   # the sign-off runs of the drawn core and of the modulator, as CI makes them
 make crossings # the modulator at the ends of the input common-mode range, outside CI
 ```
 
