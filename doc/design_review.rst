@@ -33,8 +33,8 @@ a clean clone of that commit on this machine's 8 cores, read from its sign-off l
      - offset_chopped, 30 mismatch samples a mode at typical (CI run of commit e721c8a,
        schematic): mean -5.2 uV and sigma 47.4 uV in precision mode, mean -3.6 uV and
        sigma 58.4 uV in fast mode, so mean plus or minus 3 sigma spans -147.4 to 137.0 uV
-       and -178.7 to 171.4 uV: met. The same samples with the chop held static have not
-       been run with this bench.
+       and -178.7 to 171.4 uV: met. With the chop held static the same samples give a
+       sigma of 1877 and 1939 uV (Offset with the chopper held static, below).
    * - 3
      - A 100 us supply ramp cannot show the 20 us start-up limit, and the planted
        start-up fault escapes
@@ -605,8 +605,8 @@ Input common-mode crossings
 ``make crossings`` runs the whole modulator for 288 cycles at an input of +0.5 at the two
 ends of the input common-mode range, where the plan puts them: 1.65 V at the slow corner
 and 1.35 V at the fast corner, in both modes (``make crossings`` on 2026-12-23, with the
-same cell netlists and deck as commit e721c8a, schematic). It runs outside CI. Each block's shortest bench at
-the kit's crossings is not built yet and is listed as crossings_blocks.
+same cell netlists and deck as commit e721c8a, schematic). It runs outside CI, together with each block's
+shortest bench at the crossings (below).
 
 .. list-table::
    :header-rows: 1
@@ -644,6 +644,134 @@ the kit's crossings is not built yet and is listed as crossings_blocks.
 
 The CPU times are each run's ``rusage`` analysis time, taken with other runs on the
 machine, so they are longer than the CI figures above.
+
+Block benches at the crossings
+------------------------------
+
+``make crossings`` also runs the shortest bench of each block once at the crossings that
+the supply, temperature and passive ranges allow, from ``crossings/hubsdm.toml``, outside
+CI (run on 2026-12-23 with the same cell netlists as commit a07b891, schematic, with
+estimated wire loads). Slow and cold at 3.0 V is the slow corner itself. Fast and hot at
+low supply is ff, 3.0 V and 85 C with bcs passives, and the passives are crossed against
+the transistors as ss (3.0 V, -40 C) with bcs resistors and capacitors and ff (3.6 V,
+85 C) with wcs ones. Settling runs at an input common mode of 1.5 V. Every row was met,
+so no block needed a change and no case was added as a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ss, 3.0 V, -40 C
+     - ff, 3.0 V, 85 C
+     - ss, bcs passives
+     - ff, wcs passives
+   * - bias_startup, us (at most 20)
+     - 3.36
+     - 2.69
+     - 2.76
+     - 2.93
+   * - phase_gap, ns (at least 3)
+     - 6.30
+     - 6.89
+     - 5.57
+     - 6.50
+   * - phase_delay, ns (at least 2)
+     - 3.97
+     - 4.58
+     - 3.43
+     - 4.43
+   * - chop_after_p1, ns (at least 0.2)
+     - 1.03
+     - 0.93
+     - 1.01
+     - 0.79
+   * - chop_before_p2, ns (at least 2)
+     - 10.66
+     - 11.05
+     - 9.16
+     - 10.50
+   * - integration_window, ns (at least 195)
+     - 207.9
+     - 207.7
+     - 209.4
+     - 208.4
+   * - settling_fast, ns (at most 180)
+     - 144.6
+     - 118.7
+     - 107.9
+     - 133.5
+   * - resonator_gain_fast (0.0014 to 0.0018)
+     - 0.00161
+     - 0.00162
+     - 0.00163
+     - 0.00161
+   * - dac_weight_fast (0.54 to 0.56)
+     - 0.5505
+     - 0.5506
+     - 0.5508
+     - 0.5505
+   * - dac_weight_precision (0.49 to 0.51)
+     - 0.5005
+     - 0.5006
+     - 0.5007
+     - 0.5006
+   * - ota1_phase_margin, deg, worse mode (at least 60)
+     - 100.7
+     - 87.2
+     - 91.8
+     - 104.1
+   * - ota2_phase_margin, deg, worse mode (at least 60)
+     - 96.5
+     - 97.5
+     - 97.4
+     - 94.2
+
+The chop toggles once a cycle and the resonator gain stays below 1e-5 in precision mode
+at every crossing. The lowest margin is OTA1's in fast mode at ff and 3.0 V, where the
+fast devices and the low supply together give the highest unity-gain frequency. The 28
+runs took 35 CPU minutes, with four at once (elapsed times from the run logs: settling
+up to 225 s, coefficients up to 111 s, phases up to 75 s).
+
+Offset with the chopper held static
+-----------------------------------
+
+``make offset-static`` runs the 30 samples of each mode with the seeds of offset_chopped
+through ``benches/offset_static.sp``, which holds integrator1's ch high and chb low and
+leaves the rest of the circuit as in the offset bench (run on 2026-12-23 with the same
+cell netlists as commit a07b891, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Chop
+     - Mean (uV)
+     - Sigma (uV)
+     - Mean plus or minus 3 sigma (uV)
+   * - precision
+     - toggling
+     - -5.2
+     - 47.4
+     - -147.4 to 137.0
+   * - precision
+     - static
+     - -246.0
+     - 1877.3
+     - -5878.0 to 5386.0
+   * - fast
+     - toggling
+     - -3.6
+     - 58.4
+     - -178.7 to 171.4
+   * - fast
+     - static
+     - -209.7
+     - 1938.8
+     - -6026.2 to 5606.8
+
+The chopper takes the sigma down by a factor of about 35 to 40. What remains is mostly
+the mismatch of the charge injected by the chopper and top-plate switches (design
+failures, Integrators). The 60 static samples took 91 CPU minutes, four at once.
 
 CI time
 -------

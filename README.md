@@ -62,11 +62,12 @@ estimated wire loads.
 
 The bitstream row gives the worst error of the 288-cycle mean (32 cycles discarded, 256
 averaged) over both modes and both inputs; every run's mean is 0, or one bit in 256 away
-from the input. The common-mode step figures are the worse of the two modes. The offset
-samples with the chop held static have not been run. `make crossings` runs the bitstream
-at the ends of the input common-mode range outside CI: at 1.65 V and slow, and at 1.35 V
-and fast, every error was 0 or 0.0078 (`doc/design_review.rst`, Input common-mode
-crossings).
+from the input. The common-mode step figures are the worse of the two modes. With the chop
+held static, the same offset samples have a sigma of about 1.9 mV (`make offset-static`).
+`make crossings` runs, outside CI, the bitstream at the ends of the input common-mode
+range (at 1.65 V and slow, and at 1.35 V and fast, every error was 0 or 0.0078) and each
+block's shortest bench at four more crossings of supply, temperature and passives, where
+every row was met (`doc/design_review.rst`).
 
 A 288-cycle modulator run costs 18.6 to 19.6 CPU minutes in fast mode and 20.3 to 21.7
 in precision mode, which is over the run-time aim of 20 minutes. The whole CI run took
@@ -120,4 +121,5 @@ make crossings # the modulator at the ends of the input common-mode range, outsi
 
 `make sim` prints `bit_mean` (the mean of the bitstream over 256 cycles after 32 are
 discarded, as plus or minus one) and `mean_error` against the input. It takes about 20
-CPU minutes, and `make crossings` four such runs one after the other.
+CPU minutes, and `make crossings` four such runs one after the other and then 28 block
+runs.
