@@ -777,10 +777,9 @@ CI time
 -------
 
 CPU seconds of every ngspice run, sampled from ``/proc`` during the CI run of commit
-e721c8a, summed by bench; each bench's ``minutes`` in ``signoff/hubsdm.toml`` is 1.8 to
-1.95 times its longest run, as measured there or, for phases, loop_gain and startup, in
-single ``signoff sim`` runs with other runs on the machine (90.3 s, 16.8 s and 3.9 s
-elapsed), which were longer.
+e721c8a, summed by bench. The ``minutes`` of each bench were then set from that run, and
+are now set from the CI run of commit 0c3ef60 below, at most twice and at least 1.5 times
+the longest elapsed time of the bench there.
 
 .. list-table:: CI run of commit e721c8a
    :header-rows: 1
@@ -794,12 +793,12 @@ elapsed), which were longer.
      - 12
      - 1302
      - 239.6
-     - 40
+     - 60
    * - offset (30 samples a mode)
      - 60
      - 96
      - 84.0
-     - 3
+     - 4
    * - cm_step
      - 6
      - 295
@@ -809,22 +808,22 @@ elapsed), which were longer.
      - 5
      - 226
      - 18.0
-     - 7
+     - 9
    * - power
      - 2
      - 417
      - 13.7
-     - 7
+     - 9
    * - coefficients
      - 6
      - 113
      - 10.9
-     - 3.5
+     - 4
    * - phases
      - 3
      - 75
      - 3.7
-     - 2.8
+     - 3.5
    * - loop_gain
      - 6
      - 11
@@ -853,3 +852,15 @@ that runs longer than a minute.
 Both runs are within CI's 120 minutes and 770 CPU minutes, and both miss the aim of 30
 minutes. Its per-run list also holds one settling run of that layout work, which was not
 part of CI; the CI script now samples only runs below its own build folder.
+
+The CI run of commit 0c3ef60, which adds the drawn core's configuration before the
+modulator's, was green: ``signoff run signoff/integrator1.toml`` ended in SIGNOFF OPEN
+(DRC, LVS, extraction and the Cs swap fault passed, settling_core listed) and
+``signoff run signoff/hubsdm.toml`` in SIGNOFF OPEN with the start-up fault caught. It
+took 77.5 minutes of wall time and 543 CPU minutes (541.1 user, 2.3 system). Four runs
+of another sign-off shared the machine for its first ten minutes. Its longest elapsed
+times were 2059 s for a modulator run (1405 to 1854 CPU seconds over the twelve), 466 s
+for a settling run of the extracted core, 346 s for cm_step, 296 s for settling, 278 s
+for power, 134 s for coefficients, 132 s for an offset sample, 113 s for phases, 16.7 s
+for loop_gain and 3.6 s for startup. The time limits were raised to match after that run,
+which no CI run has used yet.
