@@ -70,11 +70,12 @@ block's shortest bench at four more crossings of supply, temperature and passive
 every row was met (`doc/design_review.rst`).
 
 A 288-cycle modulator run costs 18.6 to 19.6 CPU minutes in fast mode and 20.3 to 21.7
-in precision mode, which is over the run-time aim of 20 minutes. The whole CI run took
-51 minutes of wall time and 402 CPU minutes on 8 cores (commit e721c8a),
-66 minutes and 508 CPU minutes with other jobs on the machine (commit 389717c), and
-77.5 minutes and 543 CPU minutes with the drawn core's sign-off added (commit 0c3ef60). Both are in the design
-review, with the levers that brought a run down from 70 and 105 minutes.
+in precision mode (CI run of commit e721c8a), which is over the run-time aim of 20
+minutes. The whole CI run took 51 minutes of wall time and 402 CPU minutes on 8 cores
+(commit e721c8a), 66 minutes and 508 CPU minutes with other jobs on the machine (commit
+389717c), and 77.5 minutes and 543 CPU minutes with the drawn core's sign-off added
+(commit 0c3ef60). The design review gives these runs, with the levers that brought a
+modulator run down from 70 and 105 minutes.
 
 ## Ports
 
