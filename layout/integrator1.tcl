@@ -195,14 +195,29 @@ proc smallcap {name size x ytop topkey botkey} {
 load integrator1_draft
 box values 0 0 0 0
 
+# Mirror pairs placed leftwards from the centre line; returns the row's left edge
+proc pairs {model y devices} {
+    set x -0.75
+    foreach {a b w l nf} $devices {
+        set x [expr {$x - [width $nf $l]}]
+        pair $a $b $model $w $l $nf $x $y
+        set x [expr {$x - 1.5}]
+    }
+    return $x
+}
+
+# Drain and source to lanes of one group, gate to a lane of another
+proc hookup {columns gates devices} {
+    foreach {name drain source gate} $devices {
+        sd $name d $columns.$drain
+        sd $name s $columns.$source
+        gate $name $gates.$gate
+    }
+}
+
 # OTA PMOS ROW
 set y 100.0
-set x -0.75
-foreach {a b w l nf} {M4A M4B 12 0.5 14  MCF4 MCF3 6 0.45 4  MCF1 MCF2 6 0.45 4  M3A M3B 12 2 14} {
-    set x [expr {$x - [width $nf $l]}]
-    pair $a $b pmos $w $l $nf $x $y
-    set x [expr {$x - 1.5}]
-}
+set x [pairs pmos $y {M4A M4B 12 0.5 14  MCF4 MCF3 6 0.45 4  MCF1 MCF2 6 0.45 4  M3A M3B 12 2 14}]
 set otax [expr {$x - 0.5}]
 ring n $otax [expr {$y - 1.45}] [expr {-$otax}] [expr {$y + 14.0}]
 rect nwell [expr {$otax - 1.0}] [expr {$y - 2.7}] [expr {1.0 - $otax}] [expr {$y + 15.25}]
@@ -216,24 +231,15 @@ foreach net {outp outn ncasa ncasb sinka sinkb vss} {lane C.$net [expr {$y - 7.9
 tie [expr {$otax + 0.5}] [expr {$y - 1.45}] B.vdd
 tie [expr {-$otax - 0.5}] [expr {$y - 1.45}] B.vdd
 
-foreach {name drain source gate} {
+hookup B A {
     M3A folda vdd vbp  M3B foldb vdd vbp
     MCF1 folda pcasa chb  MCF2 foldb pcasb chb  MCF3 folda pcasb ch  MCF4 foldb pcasa ch
     M4A outp pcasa vbpc  M4B outn pcasb vbpc
-} {
-    sd $name d B.$drain
-    sd $name s B.$source
-    gate $name A.$gate
 }
 
 # OTA NMOS ROW
 set y [expr {$y - 14.5}]
-set x -0.75
-foreach {a b w l nf} {M5A M5B 4 0.5 14  MCS4 MCS3 4 0.45 2  MCS1 MCS2 4 0.45 2  M6A M6B 4 2 7} {
-    set x [expr {$x - [width $nf $l]}]
-    pair $a $b nmos $w $l $nf $x $y
-    set x [expr {$x - 1.5}]
-}
+pairs nmos $y {M5A M5B 4 0.5 14  MCS4 MCS3 4 0.45 2  MCS1 MCS2 4 0.45 2  M6A M6B 4 2 7}
 ring p $otax [expr {$y + 1.2}] [expr {-$otax}] [expr {$y - 5.85}]
 set i 0
 foreach net {vbnc ch chb cmfb} {lane D.$net [expr {$y - 7.2 - 0.7 * $i}]; incr i}
@@ -242,14 +248,10 @@ foreach net {folda foldb tail vss} {lane D.$net [expr {$y - 10.0 - 0.7 * $i}]; i
 tie [expr {$otax + 0.5}] [expr {$y + 1.2}] C.vss
 tie [expr {-$otax - 0.5}] [expr {$y + 1.2}] C.vss
 
-foreach {name drain source gate} {
+hookup C D {
     M5A outp ncasa vbnc  M5B outn ncasb vbnc
     MCS1 sinka ncasa ch  MCS2 sinkb ncasb ch  MCS3 sinka ncasb chb  MCS4 sinkb ncasa chb
     M6A sinka vss cmfb  M6B sinkb vss cmfb
-} {
-    sd $name d C.$drain
-    sd $name s C.$source
-    gate $name D.$gate
 }
 
 # INPUT PAIR AND TAIL
