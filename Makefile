@@ -20,21 +20,21 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-layout: build/layout/integrator1.gds build/netlist/integrator1_lvs.spice
+layout: build/layout/integrator1.gds build/layout/integrator1_extracted.spice
 
 build/layout/integrator1.gds: layout/integrator1.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< </dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-# The LVS reference is the schematic without its estimated wire loads, which are ideal
-# capacitors that the extraction replaces.
-build/netlist/integrator1_lvs.spice: build/netlist/integrator1.spice
-	grep -v ' cparasitic ' $< > $@
+# The simulation netlist of the drawn core, with its parallel fingers merged
+build/layout/integrator1_extracted.spice: layout/extract.tcl build/layout/integrator1.gds build/netlist/integrator1.spice
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< </dev/null
+	@grep -q '^\.ends' $@ || { echo "magic wrote no complete $@"; rm -f $@; exit 1; }
 
 setup:
 	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install --quiet pytest
 
-sim: netlists
+sim: all
 	signoff sim $(CONFIG) modulator --corner typical --at fast=0 --at vin=0.5
 
 test: setup all
@@ -50,7 +50,7 @@ signoff: all
 # two end-of-range rows to every crossing. Every run is made even after a miss, and the
 # target then fails.
 crossings: CROSSED := slow,fast_low_supply,slow_fast_passives,fast_slow_passives
-crossings: netlists
+crossings: all
 	status=0; \
 	signoff sim $(CONFIG) modulator --corner slow --at fast=0,1 --at vin=0.5 --at icm=1.65 \
 	  --out build/signoff/crossings_icm_high || status=1; \
@@ -70,7 +70,7 @@ crossings: netlists
 
 # The offset samples of offset_chopped with integrator1's chopper held static, outside CI
 .PHONY: offset-static
-offset-static: netlists
+offset-static: all
 	signoff sim crossings/hubsdm.toml offset_static --corner typical -j 4 --out build/signoff/offset_static
 
 clean:

@@ -54,6 +54,11 @@ iout1 x1n x1p dc 0 ac 0
 isum2 xint2.sumn xint2.sump dc 0 ac 0
 iout2 x2n x2p dc 0 ac 0
 
+* A 1e12 ohm shunt on every node lets the operating point converge at slow in fast
+* mode on the extracted core, where gmin and source stepping both failed on a singular
+* matrix. It is a thousand times the DC paths above and moves nothing in the band.
+.options rshunt=1e12
+
 .control
 * Two shunt injections give the 2x2 impedance matrix of each OTA between its summing nodes
 * (e) and its outputs (o). Its inverse is the admittance matrix. The reverse term y12 is the

@@ -4,9 +4,13 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 specification and the plan. Their findings, the fix taken into the plan and the run
 that now covers each are below. A second reading of the plan added the cases R1 to R4.
-Figures name the run that made them. All transistor figures so far are from the
-schematic, since no block is drawn yet. "CI run of commit X" is a whole ``.ci/run`` on
-a clean clone of that commit on this machine's 8 cores, read from its sign-off logs.
+Figures name the run that made them. Figures of CI runs up to commit 0c3ef60 are from
+the schematics; from the sign-off run of 2026-12-23 on, integrator1 is the extraction of
+its drawn core and the other cells are schematics. "CI run of commit X" is a whole
+``.ci/run`` on a clean clone of that commit on this machine's 8 cores, read from its
+sign-off logs. "Sign-off run of 2026-12-23" is ``signoff run`` of both configurations on
+the working tree on that day, with integrator1 as first drawn and extracted by
+``layout/extract.tcl``.
 
 .. list-table::
    :header-rows: 1
@@ -107,9 +111,12 @@ a clean clone of that commit on this machine's 8 cores, read from its sign-off l
        the core extracted
      - serious
      - The extracted-core offset and modulator rows go with the drawn core
-     - The core is drawn and passes DRC and LVS, and settling_core runs on its extracted
-       netlist (Drawn core, below). The whole-loop rows still run on the schematic, and
-       stay listed (integrator1_extracted_rows).
+     - The core is drawn and passes DRC and LVS, and every bench of both configurations
+       runs its extracted netlist (Drawn core, below). There, offset_chopped is -103 to
+       157 uV in precision mode and 145 to 621 uV in fast mode, and the bitstream error is
+       0 or 0.0078 in every run (sign-off run of 2026-12-23). The fast-mode offset miss
+       follows the resonator gain (Resonator gain on the drawn core, below); both are
+       listed.
    * - R3
      - The input common-mode range is never simulated away from 1.5 V
      - serious
@@ -422,7 +429,8 @@ centre line, so every A device has its B device at the same distance from it.
   cap_cmim units inside a ring of 24 dummy units, so the centroid of every capacitor is
   the centre of the array.
 - Each row has its own tie ring, and the dummies are tied to vss.
-- Every port is labelled on Metal3 in the top cell.
+- Every port is labelled on Metal3 in the top cell, and the summing nodes and the
+  common-mode feedback line carry labels without ports, for the loop-gain bench.
 
 .. image:: integrator1_layout.png
    :width: 300
@@ -455,13 +463,70 @@ of the schematic came to 150 fF, and the largest extracted nets are outp and out
      - 99.4
      - at most 180
 
-The schematic figures are from the CI run of commit e721c8a. The sign-off still reads
+The schematic figures are from the CI run of commit e721c8a, and the extracted ones from
+the sign-off's own extraction (one transistor per finger). The sign-off still reads
 settling_core as met on the schematic, because the bench drives the core with the bias,
 clock generator, integrator2 and quantizer, which have no layout, so the row stays listed.
-The extracted core has one transistor per finger, 242 in all, and a settling run takes
-about 400 s against 220 s on the schematic. The whole-loop benches of hubsdm therefore
-stay on the schematic, with its estimated wire loads, until their time limits and the CI
-budget have been measured on the extracted core.
+
+Extraction for simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sign-off's extraction writes one transistor per finger, 242 in all, and on it every
+whole-loop bench cost 1.3 to 1.7 times its schematic run (design failures, Integrator1
+layout), which put the modulator's sign-off at about two hours. ``layout/extract.tcl``
+extracts the same GDS in Magic with the same capacitance-only rules, and merges the
+fingers that share their four terminals and their size into one device with a
+multiplier: 98 transistors, 58 capacitor units and 938 wiring capacitors. Both
+configurations name that netlist as the extraction (``extracted``), the sign-off matches it
+against the schematic, and every bench of both runs on it. The kit's model scales the
+multiplier as it scales fingers: the tail's NMOS of 4 by 2 um with a multiplier of 14,
+the schematic's 56 um with 14 fingers and 14 times one such NMOS gave the same drain
+current to six digits in a scratch operating-point run at typical, and its threshold mismatch is divided by the square root of
+the multiplier times the area, as for the fingers together. settling_core on it gave
+128.62, 153.07 and 107.29 ns at typical, slow and fast, the figures of the per-finger
+netlist above, in 238 to 258 s a run against up to 466 s in the CI run of commit 0c3ef60.
+
+Resonator gain on the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The resonator capacitor Cg is 6.4 fF per side, so wiring between its two plates adds to
+it one for one, and resonator_gain_fast follows. The coupling is read from the sign-off's
+per-finger extraction (``signoff extract``), where nets keep the schematic's names; the
+gain is from the coefficient bench on the project's extraction (``signoff sim``, fast
+mode, 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - restopp to resbotp (fF)
+     - restopn to resbotn (fF)
+     - Gain at typical, slow, fast
+   * - As first drawn: the plates' lanes side by side, both drops 1.1 um apart
+     - 5.10
+     - 5.26
+     - 0.00293, 0.00280, 0.00309 (sign-off run)
+   * - Attempt 1: the refn lane between the two plates' lanes
+     - 2.95
+     - not read
+     - 0.00239, 0.00230, 0.00248
+   * - Attempt 2: the top plate lands 4 um outwards on TopMetal2 before its drop
+     - 1.37
+     - 1.94
+     - 0.00205, 0.00200, 0.00211
+   * - Limit
+     -
+     -
+     - 0.0014 to 0.0018
+
+The layout now holds attempt 2. What is left is about 1.4 to 1.9 fF at the capacitor
+itself, against 6.4 fF, and Cg cannot shrink to make room for it: at 2.015 um its
+TopMetal1 pad is just wide enough for a TopVia2, and TopMetal1 must stay inside the MIM
+(MIM.e). The row stays listed after two attempts. With the chop, the fast-mode offset
+bench takes out the resonator's share of x1 with the schematic's g of 0.0016, so the
+extra gain leaves part of x2 in the offset figure, and offset_chopped misses in fast mode
+only: 145 to 621 uV as first drawn, and -31 to 306 uV after attempt 2 (``signoff sim``,
+30 samples at typical, 2026-12-23), against plus or minus 200 uV.
 
 Reference run
 -------------
@@ -864,3 +929,74 @@ for a settling run of the extracted core, 346 s for cm_step, 296 s for settling,
 for power, 134 s for coefficients, 132 s for an offset sample, 113 s for phases, 16.7 s
 for loop_gain and 3.6 s for startup. The time limits were raised to match after that run,
 which no CI run has used yet.
+
+The sign-off run of 2026-12-23 ran both configurations one after the other, as CI does,
+on the extracted integrator1 with its fingers merged: 267 s for the drawn core and
+3574 s for the modulator, 64 minutes of wall time and 479 CPU minutes (user and system
+time of all children, from ``times``). Elapsed times from each run's log, with eight runs
+at once; each bench's ``minutes`` is now set from them.
+
+.. list-table:: Sign-off run of 2026-12-23, extracted integrator1
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run (s)
+     - Sum of runs (min)
+     - minutes
+   * - modulator (288 cycles)
+     - 12
+     - 1543
+     - 284.9
+     - 45
+   * - offset (30 samples a mode)
+     - 60
+     - 118
+     - 103.8
+     - 3.5
+   * - cm_step
+     - 6
+     - 308
+     - 29.6
+     - 9.5
+   * - settling
+     - 5
+     - 274
+     - 21.1
+     - 9
+   * - power
+     - 2
+     - 252
+     - 8.1
+     - 8
+   * - coefficients
+     - 6
+     - 128
+     - 12.2
+     - 4
+   * - phases
+     - 3
+     - 88
+     - 4.3
+     - 2.75
+   * - loop_gain
+     - 5 of 6
+     - 14
+     - 0.9
+     - 0.45
+   * - startup
+     - 3
+     - 2.6
+     - 0.1
+     - 0.08
+   * - integrator1 settling
+     - 3
+     - 258
+     - 12.3
+     - 8
+
+The sixth loop-gain run, slow in fast mode, found no operating point and ran past its
+limit; with a 1e12 ohm shunt on every node it converged in 8.8 s (design failures,
+Integrator1 layout). On the sign-off's own per-finger extraction the same modulator runs
+took 1927 to 2387 s, which would have put the modulator's sign-off at about two hours.
+Whole CI runs on the extracted core are still to be recorded here.

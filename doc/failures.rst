@@ -180,6 +180,33 @@ Integrator1 layout
   current from the device ``xint1.xm2``, and the extracted netlist renumbers its
   devices, so the vector did not exist. The tail current print was removed. The tail
   currents of the schematic runs stay in the design review.
+- **The whole-loop benches cost too much on the sign-off's extraction.** It writes one
+  transistor per finger, 242 in integrator1 against the schematic's 97, so the modulator
+  holds 445 devices against 300. In a ``signoff run signoff/hubsdm.toml`` on that
+  netlist (2026-12-23, eight runs at once on eight cores, stopped after the modulator
+  and offset runs), a 288-cycle modulator run took 1927 to 2387 s and an offset sample up
+  to 213 s, against up to 2059 s and 132 s on the schematic in the CI run of commit
+  0c3ef60; the loop-gain bench, tried alone, ran past its 0.5-minute limit in fast mode.
+  The whole sign-off would have taken about two hours, past CI's limit. The project now
+  extracts the same layout itself (``layout/extract.tcl``), with the fingers that share
+  all four terminals and their size merged into one device with a multiplier: 98
+  transistors. The kit's model scales a multiplier as it scales fingers (the same drain
+  current, and a threshold mismatch over the whole area), and both configurations name
+  that netlist as the extraction, which the sign-off matches against the schematic.
+- **The loop-gain bench could not reach the summing nodes in an extraction.** It ties DC
+  paths to ``xint1.sump``, ``xint1.sumn`` and ``xint1.cmfb``, and Magic names only
+  labelled nets. The layout script labels those three nets without making them ports.
+- **The loop-gain bench found no operating point at slow in fast mode on the extracted
+  core.** Gmin and source stepping failed on a singular matrix at a bias resistor's
+  inner node, and the transient operating point ran past the time limit. The bench now
+  puts a 1e12 ohm shunt on every node (``rshunt``), a thousand times its 1 Gohm DC paths,
+  and the run converges in 8.8 s with phase margins of 100.3 and 101.4 degrees.
+- **The resonator gain came out nearly twice its value on the drawn core.** The 6.4 fF
+  resonator capacitor had its two plates' Metal3 lanes side by side and its two Metal4
+  drops 1.1 um apart, 5.1 fF between the plates in all, which adds to the capacitor. The
+  lanes now have the refn lane between them and the top plate lands 4 um outwards:
+  1.4 to 1.9 fF are left, and the gain is 0.0020 to 0.0021 against at most 0.0018, so
+  the row is still listed (design review, Resonator gain on the drawn core).
 
 Loop coefficient bench
 ----------------------

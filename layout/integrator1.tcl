@@ -171,7 +171,7 @@ proc drop {x y key} {
 # Small capacitor with both plates brought up to lanes. The top plate leaves
 # through TopMetal2, because TopMetal1 must keep 0.6 um from any MIM edge
 # (MIM.e); the bottom plate leaves through a Metal5 tab.
-proc smallcap {name size x ytop topkey botkey} {
+proc smallcap {name size x ytop topkey botkey {jog 0}} {
     set plate [expr {$size + 1.2}]
     set y [expr {$ytop - $plate}]
     box values [um $x] [um $y] [um $x] [um $y]
@@ -183,9 +183,13 @@ proc smallcap {name size x ytop topkey botkey} {
     rect via6 [expr {$cx - 0.95}] [expr {$cy - 0.95}] [expr {$cx + 0.95}] [expr {$cy + 0.95}]
     set yland [expr {$ytop + 3.0}]
     vwire m7 $cx [expr {$cy - 1.0}] [expr {$yland + 1.0}] 2.0
-    via 6 $cx $yland
-    stack 4 6 $cx $yland
-    drop $cx $yland $topkey
+    set xland [expr {$cx + $jog}]
+    if {$jog != 0} {
+        hwire m7 $yland [expr {min($cx, $xland) - 1.0}] [expr {max($cx, $xland) + 1.0}] 2.0
+    }
+    via 6 $xland $yland
+    stack 4 6 $xland $yland
+    drop $xland $yland $topkey
     set xb [expr {$x + $plate - 0.5}]
     vwire m5 $xb [expr {$ytop - 0.3}] [expr {$ytop + 1.8}] 0.6
     via 4 $xb [expr {$ytop + 1.5}]
@@ -298,8 +302,9 @@ set yp [expr {$y - 34.0}]
 set yn [expr {$yp - 22.2}]
 set i 0
 foreach net {ch chb p1db p2db dpb dnb p1b p2b fast fastb} {lane F.$net [expr {$yp + 18.5 - 0.7 * $i}]; incr i}
+# refn runs between the two plates of the 6.4 fF resonator capacitor, restopp and resbotp.
 set i 0
-foreach net {vdd sump gatea gateb topp vcm inp botp refp refn restopp resbotp resinp x2n outp crapo crapg
+foreach net {vdd sump gatea gateb topp vcm inp botp refp restopp refn resbotp resinp x2n outp crapo crapg
              cmfb vbn crbpo crbpg fastb outpx outnx vss} {
     lane G.$net [expr {$yp - 3.0 - 0.7 * $i}]
     incr i
@@ -405,8 +410,11 @@ foreach {name twin size top bottom twintop twinbottom} {
     XCGP XCGN 2.015 restopp resbotp restopn resbotn
 } {
     set x [expr {$x - $size - 1.2}]
-    smallcap $name $size $x $ytop G.$top G.$bottom
-    smallcap $twin $size [expr {-$x - $size - 1.2}] $ytop G.$twintop G.$twinbottom
+    # The resonator capacitor is 6.4 fF, so its top plate lands 4 um outwards, away from
+    # its bottom plate's drop, to keep the wiring between the plates small against it.
+    set jog [expr {$name eq "XCGP" ? -4.0 : 0}]
+    smallcap $name $size $x $ytop G.$top G.$bottom $jog
+    smallcap $twin $size [expr {-$x - $size - 1.2}] $ytop G.$twintop G.$twinbottom [expr {-$jog}]
     set x [expr {$x - 3.0}]
 }
 
@@ -535,11 +543,14 @@ drawlanes
 
 # PORTS
 # Each port is labelled at the left end of one of its lanes.
-proc pin {name key} {
+proc netname {name key} {
     set x [expr {[lindex [lsort -real $::span($key)] 0] - 0.3}]
     set y $::lane($key)
     box values [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
     label $name c m3
+}
+proc pin {name key} {
+    netname $name $key
     port make
 }
 foreach {name key} {
@@ -549,6 +560,11 @@ foreach {name key} {
     dp H.dp  dpb F.dpb  dn H.dn  dnb F.dnb  x2p G.x2p  x2n G.x2n  outp B.outp  outn B.outn
 } {
     pin $name $key
+}
+# The summing nodes and the common-mode feedback line carry a name but no port, because
+# the loop-gain bench reaches them inside the core and an extraction keeps only named nets.
+foreach {name key} {sump G.sump  sumn G.sumn  cmfb D.cmfb} {
+    netname $name $key
 }
 
 # WRITE

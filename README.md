@@ -23,59 +23,69 @@ and works from -40 to 85 C.
 ## Results
 
 Every leaf cell exists as first-cut sg13_hv transistors, and the whole modulator runs 288
-clock cycles to the end at every corner in both modes. The figures below are from the
-schematics, with estimated wire loads, in the CI run of commit e721c8a on a clean clone
-(2026-12-23), except the two power figures, which are from the CI run of commit
-389717c (whose other figures are the same). Nothing is extracted yet, and the model, the decimator and its flow are not
-built; their rows are open in `signoff/pending`.
+clock cycles to the end at every corner in both modes. integrator1 is drawn
+(`layout/integrator1.tcl`, 51,371 um2), passes DRC and LVS in `signoff run
+signoff/integrator1.toml`, and every bench of both sign-off configurations runs its
+extracted netlist (capacitance only, parallel fingers merged, `layout/extract.tcl`). The
+other four cells are simulated from their schematics, with estimated wire loads where
+they have them; for that reason the sign-off prints every row as met or missed "on the
+schematic". The figures below are from the sign-off runs of both configurations on
+2026-12-23, on the extracted integrator1 as first drawn, except where a row names a later
+run. The model, the decimator and its flow are not built; their rows are open in
+`signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
 | bitstream_typical, bitstream: error of the mean at +0.5 and -0.25, both modes | at most 0.03 | 0.0078 | 0.0078 | 0.0078 | met |
-| settling_fast (ns) | at most 180 | 120.5 | 144.6 | 99.4 | met |
-| settling_icm_high, 1.65 V (ns) | at most 180 | | 137.3 | | met |
-| settling_icm_low, 1.35 V (ns) | at most 180 | | | 102.3 | met |
-| offset_chopped, mean plus or minus 3 sigma of 30 samples (uV) | within 200 | -178.7 to 171.4 (fast mode), -147.4 to 137.0 (precision) | | | met |
-| power_fast (mW) | at most 2.0 | 1.409 | | | met |
-| power_precision (mW), stretch | at most 0.5 | 0.712 | | | missed |
-| ota1_phase_margin (deg), worst mode | at least 60 | 98.6 | 100.7 | 96.0 | met |
-| ota2_phase_margin (deg), worst mode | at least 60 | 95.5 | 96.5 | 94.8 | met |
-| OTA1 common-mode step: overshoot, residual (%) | 20, 1 | 2.39, 0.04 | 1.88, 0.08 | 2.70, 0.02 | met |
-| OTA2 common-mode step: overshoot, residual (%) | 20, 1 | 0.04, 0.07 | 0.63, 0.15 | 2.34, 0.03 | met |
+| settling_fast (ns) | at most 180 | 128.6 | 153.1 | 107.3 | met |
+| settling_icm_high, 1.65 V (ns) | at most 180 | | 146.2 | | met |
+| settling_icm_low, 1.35 V (ns) | at most 180 | | | 110.0 | met |
+| offset_chopped, mean plus or minus 3 sigma of 30 samples (uV) | within 200 | -103.3 to 157.1 (precision), 145.2 to 621.0 (fast) | | | missed in fast mode, listed; -31.4 to 305.7 in fast mode after the second layout attempt |
+| power_fast (mW) | at most 2.0 | 1.415 | | | met |
+| power_precision (mW), stretch | at most 0.5 | 0.713 | | | missed |
+| ota1_phase_margin (deg), worst mode | at least 60 | 98.0 | 100.3 | 96.0 | met |
+| ota2_phase_margin (deg), worst mode | at least 60 | 95.4 | 96.4 | 94.7 | met |
+| OTA1 common-mode step: overshoot, residual (%) | 20, 1 | 0.00, 0.04 | 0.00, 0.07 | 0.00, 0.02 | met |
+| OTA2 common-mode step: overshoot, residual (%) | 20, 1 | 0.05, 0.05 | 0.62, 0.16 | 1.25, 0.02 | met |
 | bias_startup (us) | at most 20 | 2.85 | 3.36 | 2.49 | met |
-| resonator_gain_fast | 0.0014 to 0.0018 | 0.00162 | 0.00161 | 0.00163 | met |
-| resonator_gain_precision | -0.0002 to 0.0002 | 0.000009 | 0.000006 | 0.000012 | met |
-| dac_weight_fast | 0.54 to 0.56 | 0.5507 | 0.5505 | 0.5508 | met |
-| dac_weight_precision | 0.49 to 0.51 | 0.5007 | 0.5005 | 0.5008 | met |
-| phase_gap (ns) | at least 3 | 6.21 | 6.30 | 5.65 | met |
-| phase_delay (ns) | at least 2 | 4.03 | 3.97 | 3.85 | met |
-| chop_after_p1, chop_before_p2 (ns) | 0.2, 2 | 0.87, 9.84 | 1.03, 10.66 | 0.78, 9.07 | met |
-| integration_window, p2 at 45 % duty (ns) | at least 195 | 208.9 | 207.9 | 209.8 | met |
-| settling_core, extracted integrator1 (ns) | at most 180 | 128.6 | 153.0 | 107.3 | met on the extracted core, listed (see below) |
+| resonator_gain_fast | 0.0014 to 0.0018 | 0.00293 | 0.00280 | 0.00309 | missed, listed; 0.00205, 0.00200 and 0.00211 after the second layout attempt |
+| resonator_gain_precision | -0.0002 to 0.0002 | 0.000027 | 0.000012 | 0.000040 | met |
+| dac_weight_fast | 0.54 to 0.56 | 0.5507 | 0.5505 | 0.5509 | met |
+| dac_weight_precision | 0.49 to 0.51 | 0.5007 | 0.5006 | 0.5009 | met |
+| phase_gap (ns) | at least 3 | 6.48 | 6.56 | 5.91 | met |
+| phase_delay (ns) | at least 2 | 4.17 | 4.12 | 3.96 | met |
+| chop_after_p1, chop_before_p2 (ns) | 0.2, 2 | 1.06, 10.06 | 1.25, 10.89 | 0.94, 9.27 | met |
+| integration_window, p2 at 45 % duty (ns) | at least 195 | 208.6 | 207.6 | 209.5 | met |
+| settling_core, integrator1 sign-off (ns) | at most 180 | 128.6 | 153.1 | 107.3 | met on the extracted core, listed (see below) |
 | model rows, agreement, decimator, flow | | | | | not built |
 
-integrator1 is drawn (`layout/integrator1.tcl`, 51,371 um2) and passes DRC and LVS in
-`signoff run signoff/integrator1.toml`, whose settling_core figures above are on its
-extracted netlist (2026-12-23). That row stays listed, because the bench around the core
-holds four cells that have no layout. Every other figure is from the schematics, with
-estimated wire loads.
+The phase margins at slow in fast mode are from a `signoff sim` run of the loop-gain
+bench after its operating point was given a 1e12 ohm shunt on every node (without it the
+run did not converge), on the core after the second resonator attempt. The resonator
+capacitor of 6.4 fF gets wiring between its plates in the drawn core, which raises the
+resonator gain; two layout attempts brought that wiring from 5.1 fF to 1.4 and 1.9 fF,
+and the row is still missed (`signoff/pending`, `doc/design_review.rst`). The offset
+bench takes out the resonator's share of x1 with the schematic's gain, so in fast mode
+it misses by the same cause. settling_core stays listed, because the bench around the
+core holds four cells that have no layout.
 
 The bitstream row gives the worst error of the 288-cycle mean (32 cycles discarded, 256
 averaged) over both modes and both inputs; every run's mean is 0, or one bit in 256 away
 from the input. The common-mode step figures are the worse of the two modes. With the chop
-held static, the same offset samples have a sigma of about 1.9 mV (`make offset-static`).
-`make crossings` runs, outside CI, the bitstream at the ends of the input common-mode
-range (at 1.65 V and slow, and at 1.35 V and fast, every error was 0 or 0.0078) and each
-block's shortest bench at four more crossings of supply, temperature and passives, where
-every row was met (`doc/design_review.rst`).
+held static, the same offset samples had a sigma of about 1.9 mV on the schematic
+(`make offset-static`). `make crossings` ran, outside CI and on the schematic with its
+estimated wire loads before integrator1 was drawn, the bitstream at the ends of the input
+common-mode range (at 1.65 V and slow, and at 1.35 V and fast, every error was 0 or
+0.0078) and each block's shortest bench at four more crossings of supply, temperature
+and passives, where every row was met (`doc/design_review.rst`).
 
-A 288-cycle modulator run costs 18.6 to 19.6 CPU minutes in fast mode and 20.3 to 21.7
-in precision mode (CI run of commit e721c8a), which is over the run-time aim of 20
-minutes. The whole CI run took 51 minutes of wall time and 402 CPU minutes on 8 cores
-(commit e721c8a), 66 minutes and 508 CPU minutes with other jobs on the machine (commit
-389717c), and 77.5 minutes and 543 CPU minutes with the drawn core's sign-off added
-(commit 0c3ef60). The design review gives these runs, with the levers that brought a
-modulator run down from 70 and 105 minutes.
+A 288-cycle modulator run on the extracted integrator1 takes 22.1 to 22.8 minutes in fast
+mode and 24.3 to 25.7 in precision mode with eight runs at once on eight cores, which is
+over the run-time aim of 20 minutes in precision mode. The two sign-off runs took 64
+minutes of wall time and 479 CPU minutes (2026-12-23). On the schematic, whole CI runs
+took 51 minutes and 402 CPU minutes (commit e721c8a) and 77.5 minutes and 543 CPU minutes
+with the drawn core's sign-off added (commit 0c3ef60). The design review gives these
+runs, with the levers that brought a modulator run down from 70 and 105 minutes.
 
 ## Ports
 
@@ -94,6 +104,7 @@ modulator run down from 70 and 105 minutes.
 |---|---|
 | `xschem/*.sch` | the leaf cells as xschem schematics, drawn in the editor and the only source, with the reason for each size beside the device |
 | `layout/integrator1.tcl` | the drawn core, a Magic script (`make layout`) |
+| `layout/extract.tcl` | the core's extraction for simulation, with parallel fingers merged (`make layout`) |
 | `spice/hubsdm.spice` | the top level |
 | `benches/` | ngspice benches, one for each transistor row; `hubsdm_sources.spice` and `block_sources.spice` hold the supply ramp, the sources and the step windows that the whole-loop and block benches share |
 | `tools/` | the bitstream measurement and the layout picture (`doc/integrator1_layout.png`) |
@@ -116,12 +127,12 @@ open list in `signoff/pending`.
 ```
 make sim       # netlists the cells and runs the modulator at typical, fast = 0, vin = 0.5
 make test      # netlists the cells and runs the tests of the measurement scripts
-make layout    # draws integrator1 in Magic
+make layout    # draws integrator1 in Magic and extracts it
 make signoff   # the sign-off runs of the drawn core and of the modulator, as CI makes them
 make crossings # the modulator at the ends of the input common-mode range, outside CI
 ```
 
 `make sim` prints `bit_mean` (the mean of the bitstream over 256 cycles after 32 are
-discarded, as plus or minus one) and `mean_error` against the input. It takes about 20
-CPU minutes, and `make crossings` four such runs one after the other and then 28 block
+discarded, as plus or minus one) and `mean_error` against the input. It takes about 25
+minutes, and `make crossings` four such runs one after the other and then 28 block
 runs.
