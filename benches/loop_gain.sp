@@ -54,10 +54,11 @@ iout1 x1n x1p dc 0 ac 0
 isum2 xint2.sumn xint2.sump dc 0 ac 0
 iout2 x2n x2p dc 0 ac 0
 
-* A 1e12 ohm shunt on every node lets the operating point converge at slow in fast
-* mode on the extracted core, where gmin and source stepping both failed on a singular
-* matrix. It is a thousand times the DC paths above and moves nothing in the band.
-.options rshunt=1e12
+* A 1e11 ohm shunt on every node lets the operating point converge on the extracted core,
+* where gmin and source stepping failed on a singular matrix at slow in fast mode, and with
+* a 1e12 ohm shunt at typical in fast mode. It is a hundred times the DC paths above and
+* moves nothing in the band.
+.options rshunt=1e11
 
 .control
 * Two shunt injections give the 2x2 impedance matrix of each OTA between its summing nodes

@@ -996,7 +996,9 @@ at once; each bench's ``minutes`` is now set from them.
      - 8
 
 The sixth loop-gain run, slow in fast mode, found no operating point and ran past its
-limit; with a 1e12 ohm shunt on every node it converged in 8.8 s (design failures,
-Integrator1 layout). On the sign-off's own per-finger extraction the same modulator runs
+limit. With a 1e12 ohm shunt on every node it converged, but the CI run of commit 5c4e796
+then lost the run at typical in fast mode the same way, and ended in SIGNOFF FAIL for that
+alone, after 3664 s of wall time and 457 CPU minutes. With a 1e11 ohm shunt all six runs
+converge in 8 to 11 s (design failures, Integrator1 layout). On the sign-off's own per-finger extraction the same modulator runs
 took 1927 to 2387 s, which would have put the modulator's sign-off at about two hours.
 Whole CI runs on the extracted core are still to be recorded here.

@@ -198,9 +198,11 @@ Integrator1 layout
   labelled nets. The layout script labels those three nets without making them ports.
 - **The loop-gain bench found no operating point at slow in fast mode on the extracted
   core.** Gmin and source stepping failed on a singular matrix at a bias resistor's
-  inner node, and the transient operating point ran past the time limit. The bench now
-  puts a 1e12 ohm shunt on every node (``rshunt``), a thousand times its 1 Gohm DC paths,
-  and the run converges in 8.8 s with phase margins of 100.3 and 101.4 degrees.
+  inner node, and the transient operating point ran past the time limit. A 1e12 ohm shunt
+  on every node (``rshunt``) made that run converge, but in the CI run of commit 5c4e796
+  the run at typical in fast mode then failed the same way. The bench now puts a 1e11 ohm
+  shunt on every node, a hundred times its 1 Gohm DC paths, and all six runs converge in
+  8 to 11 s (``signoff sim`` of the loop-gain bench at the three corners, 2026-12-24).
 - **The resonator gain came out nearly twice its value on the drawn core.** The 6.4 fF
   resonator capacitor had its two plates' Metal3 lanes side by side and its two Metal4
   drops 1.1 um apart, 5.1 fF between the plates in all, which adds to the capacitor. The

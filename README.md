@@ -43,8 +43,8 @@ run. The model, the decimator and its flow are not built; their rows are open in
 | offset_chopped, mean plus or minus 3 sigma of 30 samples (uV) | within 200 | -103.3 to 157.1 (precision), 145.2 to 621.0 (fast) | | | missed in fast mode, listed; -31.4 to 305.7 in fast mode after the second layout attempt |
 | power_fast (mW) | at most 2.0 | 1.415 | | | met |
 | power_precision (mW), stretch | at most 0.5 | 0.713 | | | missed |
-| ota1_phase_margin (deg), worst mode | at least 60 | 98.0 | 100.3 | 96.0 | met |
-| ota2_phase_margin (deg), worst mode | at least 60 | 95.4 | 96.4 | 94.7 | met |
+| ota1_phase_margin (deg), worst mode | at least 60 | 100.7 | 101.6 | 98.2 | met |
+| ota2_phase_margin (deg), worst mode | at least 60 | 95.4 | 96.1 | 94.7 | met |
 | OTA1 common-mode step: overshoot, residual (%) | 20, 1 | 0.00, 0.04 | 0.00, 0.07 | 0.00, 0.02 | met |
 | OTA2 common-mode step: overshoot, residual (%) | 20, 1 | 0.05, 0.05 | 0.62, 0.16 | 1.25, 0.02 | met |
 | bias_startup (us) | at most 20 | 2.85 | 3.36 | 2.49 | met |
@@ -59,9 +59,10 @@ run. The model, the decimator and its flow are not built; their rows are open in
 | settling_core, integrator1 sign-off (ns) | at most 180 | 128.6 | 153.1 | 107.3 | met on the extracted core, listed (see below) |
 | model rows, agreement, decimator, flow | | | | | not built |
 
-The phase margins at slow in fast mode are from a `signoff sim` run of the loop-gain
-bench after its operating point was given a 1e12 ohm shunt on every node (without it the
-run did not converge), on the core after the second resonator attempt. The resonator
+The phase margins are from a `signoff sim` run of the loop-gain bench at the three
+corners (2026-12-24), after its operating point was given a 1e11 ohm shunt on every node
+(without it, runs on the extracted core did not converge), on the core after the second
+resonator attempt. The resonator
 capacitor of 6.4 fF gets wiring between its plates in the drawn core, which raises the
 resonator gain; two layout attempts brought that wiring from 5.1 fF to 1.4 and 1.9 fF,
 and the row is still missed (`signoff/pending`, `doc/design_review.rst`). The offset
