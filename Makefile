@@ -3,6 +3,7 @@
 CELLS := bias integrator1 integrator2 quantizer clock_generator
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/hubsdm.toml
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
@@ -23,12 +24,12 @@ build/netlist/%.spice: xschem/%.sch
 layout: build/layout/integrator1.gds build/layout/integrator1_extracted.spice
 
 build/layout/integrator1.gds: layout/integrator1.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< </dev/null
+	$(MAGIC) $< </dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # The simulation netlist of the drawn core, with its parallel fingers merged
 build/layout/integrator1_extracted.spice: layout/extract.tcl build/layout/integrator1.gds build/netlist/integrator1.spice
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< </dev/null
+	$(MAGIC) $< </dev/null
 	@grep -q '^\.ends' $@ || { echo "magic wrote no complete $@"; rm -f $@; exit 1; }
 
 setup:
