@@ -115,8 +115,9 @@ the working tree on that day, with integrator1 as first drawn and extracted by
        runs its extracted netlist (Drawn core, below). There, offset_chopped is -103 to
        157 uV in precision mode and 145 to 621 uV in fast mode, and the bitstream error is
        0 or 0.0078 in every run (sign-off run of 2026-12-23). The fast-mode offset miss
-       follows the resonator gain (Resonator gain on the drawn core, below); both are
-       listed.
+       followed the resonator gain (Resonator gain on the drawn core, below). After the
+       third resonator attempt, fast mode gave -113.7 to 190.0 uV (``signoff sim``,
+       2026-12-24), and both rows are met.
    * - R3
      - The input common-mode range is never simulated away from 1.5 V
      - serious
@@ -490,10 +491,12 @@ Resonator gain on the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The resonator capacitor Cg is 6.4 fF per side, so wiring between its two plates adds to
-it one for one, and resonator_gain_fast follows. The coupling is read from the sign-off's
-per-finger extraction (``signoff extract``), where nets keep the schematic's names; the
-gain is from the coefficient bench on the project's extraction (``signoff sim``, fast
-mode, 2026-12-23).
+it one for one, and resonator_gain_fast follows. For the first two layouts the coupling
+is read from the sign-off's per-finger extraction (``signoff extract``), where nets kept
+the schematic's names; for attempt 3 it is read between the two terminals of each 2.015 um
+capacitor in the project's extraction (``make all``). The gain is from the coefficient
+bench on the project's extraction (``signoff sim``, fast mode, 2026-12-23 for the first
+two attempts and 2026-12-24 for the third).
 
 .. list-table::
    :header-rows: 1
@@ -514,19 +517,32 @@ mode, 2026-12-23).
      - 1.37
      - 1.94
      - 0.00205, 0.00200, 0.00211
+   * - Attempt 3: the top plate's lane moved between vdd and sump, nine lanes from the
+       bottom plate's, and the N side's bottom-plate drop mirrored away from its top plate
+     - 0.25
+     - 0.52
+     - 0.00173, 0.00171, 0.00176
    * - Limit
      -
      -
      - 0.0014 to 0.0018
 
-The layout now holds attempt 2. What is left is about 1.4 to 1.9 fF at the capacitor
-itself, against 6.4 fF, and Cg cannot shrink to make room for it: at 2.015 um its
-TopMetal1 pad is just wide enough for a TopVia2, and TopMetal1 must stay inside the MIM
-(MIM.e). The row stays listed after two attempts. With the chop, the fast-mode offset
-bench takes out the resonator's share of x1 with the schematic's g of 0.0016, so the
-extra gain leaves part of x2 in the offset figure, and offset_chopped misses in fast mode
-only: 145 to 621 uV as first drawn, and -31 to 306 uV after attempt 2 (``signoff sim``,
-30 samples at typical, 2026-12-23), against plus or minus 200 uV.
+After attempt 2 we took what was left to be at the capacitor itself, but a scratch
+extraction of a lone 2.015 um capacitor with its TopMetal1 pad, TopVia2 and TopMetal2
+riser gave only 0.12 to 0.18 fF between its plates. The rest came from the two Metal3
+lanes, which still ran side by side over the switch row with one lane between them, and
+on the N side from the bottom plate's drop, which the twin placed on the side towards
+which its top plate jogs. Attempt 3 puts the top plate's lane between vdd and sump, whose
+coupling to it moves no charge (sump is the node it feeds, and vdd is static), and draws
+the N side's bottom-plate drop on the far edge. The gain is now inside its limit at all
+three corners, with 2 % left at fast. The row has left `signoff/pending`.
+
+The fast-mode offset bench takes out the resonator's share of x1 with the schematic's g
+of 0.0016, so extra gain leaves part of x2 in the offset figure. offset_chopped missed in
+fast mode with the first two layouts: 145 to 621 uV as first drawn and -31 to 306 uV after
+attempt 2 (``signoff sim``, 30 samples at typical, 2026-12-23). After attempt 3 the same
+run gave -113.7 to 190.0 uV (``signoff sim``, 30 samples at typical, fast mode,
+2026-12-24), against plus or minus 200 uV, and the row has left `signoff/pending`.
 
 Reference run
 -------------
@@ -1001,4 +1017,11 @@ then lost the run at typical in fast mode the same way, and ended in SIGNOFF FAI
 alone, after 3664 s of wall time and 457 CPU minutes. With a 1e11 ohm shunt all six runs
 converge in 8 to 11 s (design failures, Integrator1 layout). On the sign-off's own per-finger extraction the same modulator runs
 took 1927 to 2387 s, which would have put the modulator's sign-off at about two hours.
-Whole CI runs on the extracted core are still to be recorded here.
+The CI run of commit 542db25, the first with every bench on the extracted integrator1
+and the loop-gain shunt of 1e11 ohm, was green: ``signoff run signoff/integrator1.toml``
+ended in SIGNOFF OPEN (DRC, LVS, extraction and the Cs swap fault passed, settling_core
+listed) and ``signoff run signoff/hubsdm.toml`` in SIGNOFF OPEN with the start-up fault
+caught and only listed rows failing. It took 3898 s (65 minutes) of wall time and 484.3
+CPU minutes (482.7 user, 1.6 system) on 8 cores. That is within CI's 120 minutes and
+770 CPU minutes, and more than twice the aim of 30 minutes, which stays listed
+(ci_time_aim).

@@ -205,10 +205,13 @@ Integrator1 layout
   8 to 11 s (``signoff sim`` of the loop-gain bench at the three corners, 2026-12-24).
 - **The resonator gain came out nearly twice its value on the drawn core.** The 6.4 fF
   resonator capacitor had its two plates' Metal3 lanes side by side and its two Metal4
-  drops 1.1 um apart, 5.1 fF between the plates in all, which adds to the capacitor. The
-  lanes now have the refn lane between them and the top plate lands 4 um outwards:
-  1.4 to 1.9 fF are left, and the gain is 0.0020 to 0.0021 against at most 0.0018, so
-  the row is still listed (design review, Resonator gain on the drawn core).
+  drops 1.1 um apart, 5.1 fF between the plates in all, which adds to the capacitor. A
+  shielding lane between the two lanes and a 4 um jog of the top plate left 1.4 to
+  1.9 fF and a gain of 0.0020 to 0.0021 against at most 0.0018. The top plate's lane now
+  runs between vdd and sump, nine lanes from the bottom plate's, and the N side's bottom
+  plate drops on the edge away from its top plate's jog: 0.25 and 0.52 fF, and a gain of
+  0.00171 to 0.00176 (design review, Resonator gain on the drawn core). The fast-mode
+  offset, which follows the gain, came back inside 200 uV with it.
 
 Loop coefficient bench
 ----------------------

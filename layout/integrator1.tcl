@@ -190,7 +190,7 @@ proc smallcap {name size x ytop topkey botkey {jog 0}} {
     via 6 $xland $yland
     stack 4 6 $xland $yland
     drop $xland $yland $topkey
-    set xb [expr {$x + $plate - 0.5}]
+    set xb [expr {$jog > 0 ? $x + 0.5 : $x + $plate - 0.5}]
     vwire m5 $xb [expr {$ytop - 0.3}] [expr {$ytop + 1.8}] 0.6
     via 4 $xb [expr {$ytop + 1.5}]
     drop $xb [expr {$ytop + 1.5}] $botkey
@@ -302,9 +302,10 @@ set yp [expr {$y - 34.0}]
 set yn [expr {$yp - 22.2}]
 set i 0
 foreach net {ch chb p1db p2db dpb dnb p1b p2b fast fastb} {lane F.$net [expr {$yp + 18.5 - 0.7 * $i}]; incr i}
-# refn runs between the two plates of the 6.4 fF resonator capacitor, restopp and resbotp.
+# The resonator capacitor is only 6.4 fF, so its top plate's lane runs between vdd and
+# sump, nine lanes from its bottom plate's, where the coupling adds nothing to it.
 set i 0
-foreach net {vdd sump gatea gateb topp vcm inp botp refp restopp refn resbotp resinp x2n outp crapo crapg
+foreach net {vdd restopp sump gatea gateb topp vcm inp botp refp refn resbotp resinp x2n outp crapo crapg
              cmfb vbn crbpo crbpg fastb outpx outnx vss} {
     lane G.$net [expr {$yp - 3.0 - 0.7 * $i}]
     incr i

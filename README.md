@@ -40,7 +40,7 @@ run. The model, the decimator and its flow are not built; their rows are open in
 | settling_fast (ns) | at most 180 | 128.6 | 153.1 | 107.3 | met |
 | settling_icm_high, 1.65 V (ns) | at most 180 | | 146.2 | | met |
 | settling_icm_low, 1.35 V (ns) | at most 180 | | | 110.0 | met |
-| offset_chopped, mean plus or minus 3 sigma of 30 samples (uV) | within 200 | -103.3 to 157.1 (precision), 145.2 to 621.0 (fast) | | | missed in fast mode, listed; -31.4 to 305.7 in fast mode after the second layout attempt |
+| offset_chopped, mean plus or minus 3 sigma of 30 samples (uV) | within 200 | -103.3 to 157.1 (precision), 145.2 to 621.0 (fast) | | | met after the third layout attempt, -113.7 to 190.0 in fast mode |
 | power_fast (mW) | at most 2.0 | 1.415 | | | met |
 | power_precision (mW), stretch | at most 0.5 | 0.713 | | | missed |
 | ota1_phase_margin (deg), worst mode | at least 60 | 100.7 | 101.6 | 98.2 | met |
@@ -48,7 +48,7 @@ run. The model, the decimator and its flow are not built; their rows are open in
 | OTA1 common-mode step: overshoot, residual (%) | 20, 1 | 0.00, 0.04 | 0.00, 0.07 | 0.00, 0.02 | met |
 | OTA2 common-mode step: overshoot, residual (%) | 20, 1 | 0.05, 0.05 | 0.62, 0.16 | 1.25, 0.02 | met |
 | bias_startup (us) | at most 20 | 2.85 | 3.36 | 2.49 | met |
-| resonator_gain_fast | 0.0014 to 0.0018 | 0.00293 | 0.00280 | 0.00309 | missed, listed; 0.00205, 0.00200 and 0.00211 after the second layout attempt |
+| resonator_gain_fast | 0.0014 to 0.0018 | 0.00293 | 0.00280 | 0.00309 | met after the third layout attempt, 0.00173, 0.00171 and 0.00176 |
 | resonator_gain_precision | -0.0002 to 0.0002 | 0.000027 | 0.000012 | 0.000040 | met |
 | dac_weight_fast | 0.54 to 0.56 | 0.5507 | 0.5505 | 0.5509 | met |
 | dac_weight_precision | 0.49 to 0.51 | 0.5007 | 0.5006 | 0.5009 | met |
@@ -61,13 +61,16 @@ run. The model, the decimator and its flow are not built; their rows are open in
 
 The phase margins are from a `signoff sim` run of the loop-gain bench at the three
 corners (2026-12-24), after its operating point was given a 1e11 ohm shunt on every node
-(without it, runs on the extracted core did not converge), on the core after the second
-resonator attempt. The resonator
-capacitor of 6.4 fF gets wiring between its plates in the drawn core, which raises the
-resonator gain; two layout attempts brought that wiring from 5.1 fF to 1.4 and 1.9 fF,
-and the row is still missed (`signoff/pending`, `doc/design_review.rst`). The offset
-bench takes out the resonator's share of x1 with the schematic's gain, so in fast mode
-it misses by the same cause. settling_core stays listed, because the bench around the
+(without it, runs on the extracted core did not converge), on the core after the third
+resonator attempt (the same figures as after the second). The resonator
+capacitor of 6.4 fF gets wiring between its plates in the drawn core, which raised the
+resonator gain to 0.0029 to 0.0031 as first drawn, and the fast-mode offset with it,
+because the offset bench takes out the resonator's share of x1 with the schematic's
+gain. Three layout attempts brought that wiring from 5.1 fF to 0.25 and 0.52 fF
+(`doc/design_review.rst`, Resonator gain on the drawn core). The figures after the third
+attempt are from `signoff sim` runs of 2026-12-24: the coefficient bench at the three
+corners in fast mode, and the offset bench's 30 samples at typical in fast mode.
+settling_core stays listed, because the bench around the
 core holds four cells that have no layout.
 
 The bitstream row gives the worst error of the 288-cycle mean (32 cycles discarded, 256
