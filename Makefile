@@ -33,7 +33,7 @@ build/layout/integrator1_extracted.spice: layout/extract.tcl build/layout/integr
 	@grep -q '^\.ends' $@ || { echo "magic wrote no complete $@"; rm -f $@; exit 1; }
 
 setup:
-	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install --quiet pytest
+	@python3 -c 'import pytest, numpy, scipy' 2>/dev/null || python3 -m pip install --quiet pytest numpy scipy
 
 sim: all
 	signoff sim $(CONFIG) modulator --corner typical --at fast=0 --at vin=0.5

@@ -98,6 +98,21 @@ while cycle < samples
   let cycle = cycle + 1
 end
 
+* SAMPLES AT THE END OF EACH P2
+* 5 ns before the clock rises, while p2 is still closed. The output goes on settling in
+* the next p1, where the integrator holds, so what p1 adds is the residue of p2.
+let y1 = vector(count) * 0
+let y2 = vector(count) * 0
+let cycle = 0
+while cycle < count
+  let tsample = first + (cycle + 1) * period - 5e-9
+  let k = floor(mean(time le tsample) * length(time) + 0.5) - 1
+  let f = (tsample - time[k]) / (time[k + 1] - time[k])
+  let y1[cycle] = v(x1p)[k] - v(x1n)[k] + f * (v(x1p)[k + 1] - v(x1n)[k + 1] - v(x1p)[k] + v(x1n)[k])
+  let y2[cycle] = v(x2p)[k] - v(x2n)[k] + f * (v(x2p)[k + 1] - v(x2n)[k + 1] - v(x2p)[k] + v(x2n)[k])
+  let cycle = cycle + 1
+end
+
 * NORMAL EQUATIONS
 * Both updates are fitted on the same regressors (1, v*Vref, x1, x2), so one matrix serves
 * both. The constant takes up offset and charge injection, and the x1 and x2 terms of
@@ -187,6 +202,12 @@ let rms2 = sqrt(mean(residual2 * residual2) * used / (used - 4))
 let error1 = rms1 * sqrt(m[39] / used)
 let error2 = rms2 * sqrt(m[17] / used)
 let peak = vecmax(abs(sides))
+let step1 = d1
+let step2 = d2
+let short1 = x1[warm + 1, count] - y1[warm, last]
+let short2 = x2[warm + 1, count] - y2[warm, last]
+let residue1 = mean(short1 * step1) / mean(step1 * step1)
+let residue2 = mean(short2 * step2) / mean(step2 * step2)
 let x2peak = vecmax(abs(a2))
 echo "integrator1: DAC weight $&weight1, residual $&rms1 V, resonator gain error $&error1"
 echo "integrator2: input gain $&input2, residual $&rms2 V, DAC weight error $&error2"
@@ -203,6 +224,10 @@ else
     else
       echo "resonator_gain = $&gain"
       echo "dac_weight = $&weight"
+      echo "int1_dac_weight = $&weight1"
+      echo "int2_signal_gain = $&input2"
+      echo "int1_residue = $&residue1"
+      echo "int2_residue = $&residue2"
     end
   end
 end

@@ -562,9 +562,10 @@ foreach {name key} {
 } {
     pin $name $key
 }
-# The summing nodes and the common-mode feedback line carry a name but no port, because
-# the loop-gain bench reaches them inside the core and an extraction keeps only named nets.
-foreach {name key} {sump G.sump  sumn G.sumn  cmfb D.cmfb} {
+# The summing nodes, the common-mode feedback line and the plates of Cs carry a name but
+# no port, because the loop-gain and noise benches reach them inside the core and an
+# extraction keeps only named nets.
+foreach {name key} {sump G.sump  sumn G.sumn  cmfb D.cmfb  topp G.topp  topn G.topn  botp G.botp  botn G.botn} {
     netname $name $key
 }
 

@@ -31,8 +31,10 @@ other four cells are simulated from their schematics, with estimated wire loads 
 they have them; for that reason the sign-off prints every row as met or missed "on the
 schematic". The figures below are from the sign-off runs of both configurations on
 2026-12-23, on the extracted integrator1 as first drawn, except where a row names a later
-run. The model, the decimator and its flow are not built; their rows are open in
-`signoff/pending`.
+run. The decimator and its flow are built and meet their rows. The model and its
+spectrum tool are built, but the block runs that give the model its parameters at each
+corner, and with them the SNDR, THD and agreement rows, are not, and those rows are open
+in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
@@ -57,7 +59,9 @@ run. The model, the decimator and its flow are not built; their rows are open in
 | chop_after_p1, chop_before_p2 (ns) | 0.2, 2 | 1.06, 10.06 | 1.25, 10.89 | 0.94, 9.27 | met |
 | integration_window, p2 at 45 % duty (ns) | at least 195 | 208.6 | 207.6 | 209.5 | met |
 | settling_core, integrator1 sign-off (ns) | at most 180 | 128.6 | 153.1 | 107.3 | met on the extracted core, listed (see below) |
-| model rows, agreement, decimator, flow | | | | | not built |
+| decimator_bench, decimator_reset (failures, unknowns) | 0, 0 | 0, 0 | | | met (Icarus, no corners) |
+| flow_slack_slow, flow_slack_fast (ns), flow_violations | at least 0, 0 | 0.284, 0.119, 0 | | | met (OpenROAD, no corners) |
+| sndr_precision, sndr_fast, thd_precision, model_agreement | | | | | not built: the model's parameters from block runs, and the agreement bench |
 
 The phase margins are from a `signoff sim` run of the loop-gain bench at the three
 corners (2026-12-24), after its operating point was given a 1e11 ohm shunt on every node
@@ -102,6 +106,51 @@ runs, with the levers that brought a modulator run down from 70 and 105 minutes.
 | fast | input | vdd levels | mode select, static |
 | bit | output | vdd levels | bitstream, 1 for a positive input, valid from one start of p1 to the next, drives 1 pF |
 
+## Decimator
+
+`rtl/sinc3.sv` decimates the bitstream by 256 in precision mode and by 64 in fast mode,
+which gives 2 kS/s and 32 kS/s. Each bit counts as 0 or 1, and three 25-bit integrators
+and three combs run at the modulator's clock. The word is the sinc3 sum minus 2^23,
+saturated to 24 bits, and in fast mode the sum is shifted left by 6 first, so both modes
+share one full scale (a DC input of +0.5 of the reference gives 2^22 in both).
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | the modulator's clock, one bit a cycle |
+| rst_n | input | 1 | asynchronous reset, active low |
+| fast | input | 1 | mode, synchronised by two flip-flops |
+| bit | input | 1 | bitstream, written `\bit ` in the RTL because bit is a SystemVerilog keyword |
+| data | output | 24, signed | output word, loaded at the end of every word |
+| valid | output | 1 | high for one clk cycle with each good word |
+
+After reset, and two clk edges after a new level of `fast` is first sampled, the
+integrators, combs and count restart and `valid` stays low for three words, because those
+words hold a partial response. Reset starts in precision mode.
+
+`benches/decimator.tcl` compiles the RTL in Icarus and runs 12 cases: all ones, all zeros
+and the model's bitstreams at DC +0.5, +0.7 and -0.6 of the reference in each mode, and a
+change of `fast` in each direction in the middle of a word. Every output word and every
+`valid` is compared with `tools/sinc3_reference.py`, which takes each word as the dot
+product of the last 3R - 2 bits with the sinc3 impulse response, apart from the RTL's
+recursion. A reset test counts unknown output bits at every edge after reset. `flow/run.tcl`
+takes the decimator through the PDK's stock OpenROAD flow at the fast-mode clock (488.28 ns,
+5 % derate, slow and fast standard-cell corners), 1,914 cells on a 240 by 240 um die. Its
+worst slack at both corners is the hold check of the mode synchroniser. The figures in the
+table are from `signoff sim signoff/hubsdm.toml decimator flow` on 2026-12-24.
+
+## Model and spectra
+
+`model/hubsdm.sv` is a real-number model of the loop in Verilator, one integrator a module,
+with finite OTA gain against swing, settling residue, offset, noise, the resonator gain and
+the DAC weights as parameters (`model/README.md`). `tools/spectrum.py` measures its
+bitstreams by the fixed spectrum method: 2^18 bits, a 4-term Blackman-Harris window, peak
+SNDR as the largest mean over four coherent tones of amplitudes from -8 to -1 dBFS, THD of
+harmonics 2 to 5 at -6 dBFS and 200 Hz, and dynamic range by a unit-slope fit at small
+amplitudes. On ideal parameters the model peaks at 99.9 dB in precision mode and 74.6 dB
+in fast mode (`tclsh model/sweep.tcl`, 2026-12-24), which is the ceiling of the loop, not a
+figure of the design. The specification's SNDR and THD rows need the model's parameters
+measured on the transistors at each corner, which are not built yet.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -111,10 +160,13 @@ runs, with the levers that brought a modulator run down from 70 and 105 minutes.
 | `layout/extract.tcl` | the core's extraction for simulation, with parallel fingers merged (`make layout`) |
 | `spice/hubsdm.spice` | the top level |
 | `benches/` | ngspice benches, one for each transistor row; `hubsdm_sources.spice` and `block_sources.spice` hold the supply ramp, the sources and the step windows that the whole-loop and block benches share |
-| `tools/` | the bitstream measurement and the layout picture (`doc/integrator1_layout.png`) |
+| `rtl/sinc3.sv` | the sinc3 decimator |
+| `flow/` | the decimator's OpenROAD flow (`tclsh flow/run.tcl`) |
+| `model/` | the real-number model of the loop and its sweep |
+| `tools/` | the bitstream and spectrum measurements, the decimator's reference, and the layout picture (`doc/integrator1_layout.png`) |
 | `crossings/` | the configuration of the runs outside CI (`make crossings`, `make offset-static`) |
 | `signoff/` | sign-off configuration, the locked limits and the open items (`signoff/pending`) |
-| `tests/` | tests of the bitstream measurement, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurements, the model and the decimator's reference, with their inputs in `tests/cases/`, the decimator's testbenches in `tests/decimator/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review and failure notes |
 
 The quantizer carries 0.2 pF cap_cmim loads on its latch and SR latch nodes, which slow
@@ -124,13 +176,14 @@ the decision (`doc/failures.rst`, Whole modulator).
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice,
-xschem, Tcl and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS`
+xschem, Magic, Tcl, Icarus Verilog, Verilator, Python with numpy and scipy, the
+OpenROAD flow under `$FLOW_HOME` and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS`
 from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the
 open list in `signoff/pending`.
 
 ```
 make sim       # netlists the cells and runs the modulator at typical, fast = 0, vin = 0.5
-make test      # netlists the cells and runs the tests of the measurement scripts
+make test      # netlists the cells and runs the pytest tests
 make layout    # draws integrator1 in Magic and extracts it
 make signoff   # the sign-off runs of the drawn core and of the modulator, as CI makes them
 make crossings # the modulator at the ends of the input common-mode range, outside CI
