@@ -813,6 +813,122 @@ fast devices and the low supply together give the highest unity-gain frequency. 
 runs took 35 CPU minutes, with four at once (elapsed times from the run logs: settling
 up to 225 s, coefficients up to 111 s, phases up to 75 s).
 
+Crossings on the extracted core
+-------------------------------
+
+``make crossings`` ran again on 2026-12-24 with integrator1 extracted, after the third
+resonator attempt (the layout of commit cc6bf28; its first two modulator runs started on
+the same layout before the plates of Cs were labelled, which changes no device or
+capacitance). Every row was met, so no block needed a change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input common mode
+     - Mode
+     - Bitstream mean
+     - Error (limit 0.03)
+     - Elapsed (s)
+   * - slow
+     - 1.65 V
+     - precision
+     - 0.492
+     - 0.0078
+     - 1627
+   * - slow
+     - 1.65 V
+     - fast
+     - 0.500
+     - 0
+     - 1432
+   * - fast
+     - 1.35 V
+     - precision
+     - 0.500
+     - 0
+     - 1516
+   * - fast
+     - 1.35 V
+     - fast
+     - 0.500
+     - 0
+     - 1362
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ss, 3.0 V, -40 C
+     - ff, 3.0 V, 85 C
+     - ss, bcs passives
+     - ff, wcs passives
+   * - bias_startup, us (at most 20)
+     - 3.36
+     - 2.69
+     - 2.76
+     - 2.93
+   * - phase_gap, ns (at least 3)
+     - 6.61
+     - 7.20
+     - 5.88
+     - 6.77
+   * - phase_delay, ns (at least 2)
+     - 4.12
+     - 4.72
+     - 3.58
+     - 4.55
+   * - chop_after_p1, ns (at least 0.2)
+     - 1.25
+     - 1.12
+     - 1.23
+     - 0.95
+   * - chop_before_p2, ns (at least 2)
+     - 10.89
+     - 11.28
+     - 9.37
+     - 10.70
+   * - integration_window, ns (at least 195)
+     - 207.6
+     - 207.3
+     - 209.1
+     - 208.1
+   * - settling_fast, ns (at most 180)
+     - 152.9
+     - 126.8
+     - 115.5
+     - 142.1
+   * - resonator_gain_fast (0.0014 to 0.0018)
+     - 0.00171
+     - 0.00174
+     - 0.00174
+     - 0.00172
+   * - dac_weight_fast (0.54 to 0.56)
+     - 0.5505
+     - 0.5507
+     - 0.5508
+     - 0.5506
+   * - dac_weight_precision (0.49 to 0.51)
+     - 0.5006
+     - 0.5006
+     - 0.5007
+     - 0.5006
+   * - ota1_phase_margin, deg, worse mode (at least 60)
+     - 101.6
+     - 93.0
+     - 98.1
+     - 101.4
+   * - ota2_phase_margin, deg, worse mode (at least 60)
+     - 96.1
+     - 97.4
+     - 97.0
+     - 94.2
+
+The whole ``make crossings`` took 65.6 minutes of wall time and 144.6 CPU minutes, with
+other runs on the machine. Against the schematic, settling at the slow corner rose from
+144.6 to 152.9 ns and the resonator gain from 0.0016 to 0.0017, with the drawn wiring in
+place of the estimated loads.
+
 Offset with the chopper held static
 -----------------------------------
 
@@ -853,6 +969,126 @@ cell netlists as commit a07b891, schematic).
 The chopper takes the sigma down by a factor of about 35 to 40. What remains is mostly
 the mismatch of the charge injected by the chopper and top-plate switches (design
 failures, Integrators). The 60 static samples took 91 CPU minutes, four at once.
+
+On the extracted integrator1 after the third resonator attempt, ``make offset-static``
+gave the figures below (2026-12-24). The toggling row in fast mode is from ``signoff sim``
+of the offset bench on the same layout, the same day. Precision mode with the chop
+toggling was not run on this layout; on the first drawn layout it gave -103.3 to 157.1 uV
+(sign-off run of 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Chop
+     - Mean (uV)
+     - Sigma (uV)
+     - Mean plus or minus 3 sigma (uV)
+   * - precision
+     - static
+     - 185.1
+     - 1694.2
+     - -4897.4 to 5267.6
+   * - fast
+     - toggling
+     - 38.2
+     - 50.6
+     - -113.7 to 190.0
+   * - fast
+     - static
+     - 244.8
+     - 1760.5
+     - -5036.7 to 5526.4
+
+The 60 static samples took 97 CPU minutes and 27 minutes of wall time, four at once,
+while other runs shared the machine.
+
+Model parameters
+----------------
+
+The model bench measures the loop on the extracted core at each corner and in each mode,
+and runs the model's sweep on what it measured (``signoff sim signoff/hubsdm.toml model``,
+2026-12-24, all model figures). The OTA gain at the edge is the chord gain x/e(x) at 1.0 V
+per side, the error that the model takes, and not the incremental gain there, which is
+lower (OTA2 at typical in precision mode: 51.6 dB chord, 28.4 dB incremental). The p2
+residue is what the following p1 still adds to the output, and the model takes a positive
+residue as a permanent loss, which is pessimistic, because the output recovers it while
+it holds. integrator1's residue came out negative (about -0.0003) at every corner and is
+taken as zero. The noise is an estimate from ``.noise``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter or figure
+     - typical, precision
+     - slow, precision
+     - fast, precision
+     - typical, fast
+     - slow, fast
+     - fast, fast
+   * - OTA1 gain, centre and edge (dB)
+     - 74.2, 67.1
+     - 73.9, 72.0
+     - 74.5, 62.7
+     - 72.3, 70.2
+     - 72.4, 71.2
+     - 72.4, 68.6
+   * - OTA2 gain, centre and edge (dB)
+     - 73.0, 51.6
+     - 73.1, 57.8
+     - 72.9, 48.0
+     - 71.2, 57.0
+     - 71.6, 61.8
+     - 71.0, 54.2
+   * - integrator2's p2 residue
+     - 0.00134
+     - 0.00127
+     - 0.00130
+     - 0.00126
+     - 0.00126
+     - 0.00122
+   * - Noise per sample, integrator1 and integrator2 (uV)
+     - 112, 237
+     - 94, 198
+     - 131, 274
+     - 114, 237
+     - 95, 198
+     - 133, 274
+   * - Residual offset (uV)
+     - 11.6
+     - 12.0
+     - 5.6
+     - 41.8
+     - 37.2
+     - 40.2
+   * - Peak SNDR (dB)
+     - 96.6
+     - 96.7
+     - 94.7
+     - 74.53
+     - 74.55
+     - 74.43
+   * - THD at -6 dBFS (dBc)
+     - -104.7
+     - -105.8
+     - -100.6
+     - -90.0
+     - -92.1
+     - -92.0
+   * - Dynamic range (dB)
+     - 100.6
+     - 101.6
+     - 99.8
+     - 83.4
+     - 83.5
+     - 83.0
+
+OTA2's gain at the edge is below the plan's aim of 60 dB at 1.0 V per side in precision
+mode, and the model shows that it costs little. In fast mode the peak SNDR keeps 0.43 to
+0.55 dB over the 74 dB limit, against 0.61 dB for the ideal loop by the same method, so
+the transistors cost about 0.1 dB there. Each run of the bench took 6.8 to 8.5 minutes:
+coefficients 2.4 to 3.2, gain 1.2 to 1.5, noise 0.2 to 0.4, offset 2.0 to 2.7, and the sweep 0.6
+(elapsed times from the run logs, up to four runs at once).
 
 CI time
 -------

@@ -229,3 +229,19 @@ Loop coefficient bench
 - **Too short a run printed a resonator gain of -0.** The deck now checks the fit
   explicitly and presets the residual and swing to failing values before they are
   computed.
+
+Model parameters
+----------------
+
+- **A DC sweep of a current into the summing nodes gave no gain curve.** Its operating
+  point failed at the first point, and a sweep that did converge moved the output by
+  only 20 uV. The cause was not found. ``benches/model_gain.sp`` walks each integrator's
+  output across the swing in a transient with p2 held, driven through one unit of Ci,
+  and reads the OTA's input against its output.
+- **The p2 operating point of the noise deck failed** as soon as one more device was
+  added to the loop-gain circuit. Nodesets on the phases and the chop state fixed it.
+- **The planted cascode-bias fault is not caught by the model.** With OTA1's cascodes on
+  the tail bias line its gain falls from 74 to 49 dB but stays flat over the swing, so it
+  adds no distortion, and a leak of about 0.002 a cycle hardly moves the noise in a 1 kHz
+  band: THD went from -104.7 to -103.3 dBc and SNDR from 96.6 to 96.1 dB at typical in
+  precision mode. The fault stays in the sign-off as a listed miss (``signoff/pending``).

@@ -31,10 +31,13 @@ other four cells are simulated from their schematics, with estimated wire loads 
 they have them; for that reason the sign-off prints every row as met or missed "on the
 schematic". The figures below are from the sign-off runs of both configurations on
 2026-12-23, on the extracted integrator1 as first drawn, except where a row names a later
-run. The decimator and its flow are built and meet their rows. The model and its
-spectrum tool are built, but the block runs that give the model its parameters at each
-corner, and with them the SNDR, THD and agreement rows, are not, and those rows are open
-in `signoff/pending`.
+run. The decimator and its flow meet their rows, and the model meets the SNDR and THD
+rows on parameters measured at each corner (model rows below); those rows are from
+`signoff sim` runs of 2026-12-24. The agreement bench and the datasheet are not built,
+and are open in `signoff/pending`. Of the four planted faults, the start-up gate, the Cs
+unit wired to the other side and the comb delay of two are caught. The OTA1 cascode bias
+taken from the tail bias line is not caught by the model's SNDR or THD, and stays in the
+sign-off as a listed miss (`doc/failures.rst`, Model parameters).
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
@@ -61,7 +64,10 @@ in `signoff/pending`.
 | settling_core, integrator1 sign-off (ns) | at most 180 | 128.6 | 153.1 | 107.3 | met on the extracted core, listed (see below) |
 | decimator_bench, decimator_reset (failures, unknowns) | 0, 0 | 0, 0 | | | met (Icarus, no corners) |
 | flow_slack_slow, flow_slack_fast (ns), flow_violations | at least 0, 0 | 0.284, 0.119, 0 | | | met (OpenROAD, no corners) |
-| sndr_precision, sndr_fast, thd_precision, model_agreement | | | | | not built: the model's parameters from block runs, and the agreement bench |
+| sndr_precision, dB (model) | at least 90 | 96.6 | 96.7 | 94.7 | met |
+| sndr_fast, dB (model) | at least 74 | 74.53 | 74.55 | 74.43 | met |
+| thd_precision, dBc (model) | at most -85 | -104.7 | -105.8 | -100.6 | met |
+| model_agreement | at most 0.02 | | | | not built |
 
 The phase margins are from a `signoff sim` run of the loop-gain bench at the three
 corners (2026-12-24), after its operating point was given a 1e11 ohm shunt on every node
@@ -80,12 +86,12 @@ core holds four cells that have no layout.
 The bitstream row gives the worst error of the 288-cycle mean (32 cycles discarded, 256
 averaged) over both modes and both inputs; every run's mean is 0, or one bit in 256 away
 from the input. The common-mode step figures are the worse of the two modes. With the chop
-held static, the same offset samples had a sigma of about 1.9 mV on the schematic
-(`make offset-static`). `make crossings` ran, outside CI and on the schematic with its
-estimated wire loads before integrator1 was drawn, the bitstream at the ends of the input
-common-mode range (at 1.65 V and slow, and at 1.35 V and fast, every error was 0 or
-0.0078) and each block's shortest bench at four more crossings of supply, temperature
-and passives, where every row was met (`doc/design_review.rst`).
+held static, the same offset samples had a sigma of about 1.9 mV on the schematic and
+1.7 to 1.8 mV on the extracted core (`make offset-static`). `make crossings` ran outside CI, first on the schematic and again on
+2026-12-24 with integrator1 extracted after the third resonator attempt: the bitstream at
+the ends of the input common-mode range (at 1.65 V and slow, and at 1.35 V and fast,
+every error was 0 or 0.0078) and each block's shortest bench at four more crossings of
+supply, temperature and passives, where every row was met (`doc/design_review.rst`).
 
 A 288-cycle modulator run on the extracted integrator1 takes 22.1 to 22.8 minutes in fast
 mode and 24.3 to 25.7 in precision mode with eight runs at once on eight cores, which is
@@ -147,9 +153,28 @@ bitstreams by the fixed spectrum method: 2^18 bits, a 4-term Blackman-Harris win
 SNDR as the largest mean over four coherent tones of amplitudes from -8 to -1 dBFS, THD of
 harmonics 2 to 5 at -6 dBFS and 200 Hz, and dynamic range by a unit-slope fit at small
 amplitudes. On ideal parameters the model peaks at 99.9 dB in precision mode and 74.6 dB
-in fast mode (`tclsh model/sweep.tcl`, 2026-12-24), which is the ceiling of the loop, not a
-figure of the design. The specification's SNDR and THD rows need the model's parameters
-measured on the transistors at each corner, which are not built yet.
+in fast mode (`tclsh model/sweep.tcl`, 2026-12-24), which is the ceiling of the loop.
+
+The sign-off's `model` bench (`benches/model.tcl`) measures the parameters on the
+transistors, with the extracted integrator1, at each corner and in each mode, and then runs
+the sweep on them. Four block decks give them: the loop coefficients, DAC weights,
+resonator gain and p2 residues (`benches/coefficients.sp`), each OTA's gain at the centre
+and at 1.0 V per side (`benches/model_gain.sp`), the noise of each integrator per sample
+from `.noise` in its sampling and integrating configurations (`benches/model_noise.sp`),
+and the residual offset (`benches/offset.sp`). The noise is an estimate from `.noise`,
+because ngspice's devices are silent in a transient. A run takes about 7 CPU minutes.
+
+| Figure (limit) | Typical | Slow | Fast |
+|---|---|---|---|
+| sndr_precision, dB (at least 90) | 96.6 | 96.7 | 94.7 |
+| sndr_fast, dB (at least 74) | 74.53 | 74.55 | 74.43 |
+| thd_precision, dBc (at most -85) | -104.7 | -105.8 | -100.6 |
+| dr_precision, dB, stretch (at least 98) | 100.6 | 101.6 | 99.8 |
+
+These are model figures on parameters from the extracted core (`signoff sim
+signoff/hubsdm.toml model`, 2026-12-24). Fast mode keeps 0.4 to 0.55 dB over its limit,
+against the ideal loop's 0.6 dB. The agreement between the model and the transistors
+(model_agreement) is not built yet.
 
 ## Layout of the repository
 
