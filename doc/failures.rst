@@ -244,4 +244,6 @@ Model parameters
   the tail bias line its gain falls from 74 to 49 dB but stays flat over the swing, so it
   adds no distortion, and a leak of about 0.002 a cycle hardly moves the noise in a 1 kHz
   band: THD went from -104.7 to -103.3 dBc and SNDR from 96.6 to 96.1 dB at typical in
-  precision mode. The fault stays in the sign-off as a listed miss (``signoff/pending``).
+  precision mode. In fast mode the peak SNDR read 74.59 dB, against 74.53 dB without the
+  fault (``signoff sim`` of the model bench on a patched copy, 2026-12-24). The fault stays
+  in the sign-off as a listed miss (``signoff/pending``).
