@@ -31,13 +31,14 @@ other four cells are simulated from their schematics, with estimated wire loads 
 they have them; for that reason the sign-off prints every row as met or missed "on the
 schematic". The figures below are from the sign-off runs of both configurations on
 2026-12-23, on the extracted integrator1 as first drawn, except where a row names a later
-run. The decimator and its flow meet their rows, and the model meets the SNDR and THD
-rows on parameters measured at each corner (model rows below); those rows are from
-`signoff sim` runs of 2026-12-24. The agreement bench and the datasheet are not built,
-and are open in `signoff/pending`. Of the four planted faults, the start-up gate, the Cs
-unit wired to the other side and the comb delay of two are caught. The OTA1 cascode bias
-taken from the tail bias line is not caught by the model's SNDR or THD, and stays in the
-sign-off as a listed miss (`doc/failures.rst`, Model parameters).
+run. The decimator and its flow meet their rows, and the model meets the SNDR and THD rows
+on parameters measured at each corner (model rows below); those rows are from `signoff
+sim` runs of 2026-12-24. The agreement bench is not built, and is open in
+`signoff/pending`. `doc/datasheet.rst` covers both modes for a user of the IP. Of the four
+planted faults, the start-up gate, the Cs unit wired to the other side and the comb delay
+of two are caught. The OTA1 cascode bias taken from the tail bias line is not caught by
+the model's SNDR or THD, and stays in the sign-off as a listed miss (`doc/failures.rst`,
+Model parameters).
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
@@ -192,7 +193,7 @@ against the ideal loop's 0.6 dB. The agreement between the model and the transis
 | `crossings/` | the configuration of the runs outside CI (`make crossings`, `make offset-static`) |
 | `signoff/` | sign-off configuration, the locked limits and the open items (`signoff/pending`) |
 | `tests/` | pytest tests of the measurements, the model and the decimator's reference, with their inputs in `tests/cases/`, the decimator's testbenches in `tests/decimator/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review and failure notes |
+| `doc/` | datasheet, design review, failure notes and their plots (`tools/datasheet_plots.py`, which needs matplotlib) |
 
 The quantizer carries 0.2 pF cap_cmim loads on its latch and SR latch nodes, which slow
 its regeneration to about 0.6 ns so that the simulator's Newton iterations converge at
