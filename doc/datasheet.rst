@@ -138,102 +138,102 @@ margin is the distance to the limit at the worst corner.
      - Run
    * - Peak SNDR, precision mode (dB)
      - at least 90
-     - 94.7
-     - 4.7
+     - 94.79
+     - 4.79
      - fast
      - model
-     - signoff sim, 2026-12-24
+     - CI, 3e462cd
    * - Peak SNDR, fast mode (dB)
      - at least 74
-     - 74.43
-     - 0.43
+     - 74.40
+     - 0.40
      - fast
      - model
-     - signoff sim, 2026-12-24
+     - CI, 3e462cd
    * - THD at -6 dBFS and 200 Hz, precision mode (dBc)
      - at most -85
-     - -100.6
-     - 15.6
+     - -101.0
+     - 16.0
      - fast
      - model
-     - signoff sim, 2026-12-24
+     - CI, 3e462cd
    * - Dynamic range, precision mode (dB), stretch
      - at least 98
      - 99.8
      - 1.8
      - fast
      - model
-     - signoff sim, 2026-12-24
+     - CI, 3e462cd
    * - Error of the bitstream mean at +0.5 and -0.25, both modes
      - at most 0.03
      - 0.0078
      - 0.022
-     - every corner
+     - typical and slow
      - extracted
-     - sign-off run, 2026-12-23
+     - CI, 3e462cd
    * - Settling to 0.01 % of a full-reference step, fast mode (ns)
      - at most 180
-     - 153.1
-     - 26.9
+     - 152.9
+     - 27.1
      - slow
      - extracted
-     - sign-off run, 2026-12-23
+     - CI, 3e462cd
    * - Chopped residual offset, mean plus or minus 3 sigma (uV)
      - within 200
      - 190.0 (fast mode)
      - 10
      - typical, 30 samples
      - extracted
-     - signoff sim, 2026-12-24
+     - CI, 3e462cd
    * - Power, fast mode (mW)
      - at most 2.0
      - 1.415
      - 0.585
      - typical
      - extracted
-     - sign-off run, 2026-12-23
+     - CI, 3e462cd
    * - Power, precision mode (mW), stretch
      - at most 0.5
-     - 0.713
-     - missed by 0.213
+     - 0.712
+     - missed by 0.212
      - typical
      - extracted
-     - sign-off run, 2026-12-23
+     - CI, 3e462cd
    * - OTA1 phase margin (deg)
      - at least 60
      - 98.2
      - 38.2
      - fast
      - extracted
-     - signoff sim, 2026-12-24
+     - CI, 3e462cd
    * - OTA2 phase margin (deg)
      - at least 60
      - 94.7
      - 34.7
      - fast
      - extracted
-     - signoff sim, 2026-12-24
+     - CI, 3e462cd
    * - Common-mode step overshoot, OTA1 and OTA2 (%)
      - at most 20
-     - 1.25
-     - 18.75
+     - 1.27
+     - 18.73
      - fast
      - extracted
-     - sign-off run, 2026-12-23
+     - CI, 3e462cd
    * - Common-mode step residual, OTA1 and OTA2 (%)
      - at most 1
      - 0.16
      - 0.84
      - slow
      - extracted
-     - sign-off run, 2026-12-23
+     - CI, 3e462cd
    * - Bias start-up (us)
      - at most 20
      - 3.36
      - 16.6
      - slow
      - extracted
-     - sign-off run, 2026-12-23
+     - CI, 3e462cd
    * - Agreement of model and transistors (density)
      - at most 0.02
      - not measured
@@ -247,53 +247,55 @@ margin is the distance to the limit at the worst corner.
      -
      - no corners
      - Icarus
-     - signoff sim, 2026-12-24
+     - CI, 3e462cd
    * - Decimator outputs unknown after reset
      - 0
      - 0
      -
      - no corners
      - Icarus
-     - signoff sim, 2026-12-24
+     - CI, 3e462cd
    * - Decimator slack, slow and fast standard-cell corners, 5 % derate (ns)
      - at least 0
      - 0.119
      - 0.119
      - fast
      - OpenROAD
-     - signoff sim, 2026-12-24
+     - CI, 3e462cd
    * - Decimator routing violations
      - 0
      - 0
      -
      - no corners
      - OpenROAD
-     - signoff sim, 2026-12-24
+     - CI, 3e462cd
    * - Settling of the drawn core, integrator1 sign-off (ns)
      - at most 180
-     - 153.1
-     - 26.9
+     - 152.9
+     - 27.1
      - slow
      - extracted core, other blocks schematic
-     - sign-off run, 2026-12-23
+     - CI, 3e462cd
 
-The sign-off run of 2026-12-23 was made on integrator1 as first drawn. The third
-resonator layout attempt, which followed it, changed only the wiring of the resonator
-capacitor. The offset and phase-margin rows above are from runs on the final layout.
+Every figure is from the CI run of commit 3e462cd (2026-12-24), on integrator1 as drawn
+after the third resonator layout attempt. The model's peak SNDR moves by up to 0.2 dB
+between runs whose measured parameters differ only in the fifth digit, which is the spread
+of the spectrum method on a chaotic bitstream, so the 0.40 dB of fast mode is a thin
+margin.
 
 Power
 -----
 
-The modulator draws 1.415 mW in fast mode and 0.713 mW in precision mode at typical
-(3.3 V, 27 C, extracted, sign-off run of 2026-12-23). Precision mode runs the OTAs at half
+The modulator draws 1.415 mW in fast mode and 0.712 mW in precision mode at typical
+(3.3 V, 27 C, extracted, CI run of commit 3e462cd). Precision mode runs the OTAs at half
 the fast-mode bias, and the cold corner sets the fast-mode currents, so the stretch limit
 of 0.5 mW in precision mode is missed.
 
 Plots
 -----
 
-SNDR against input amplitude, from the model on the parameters measured at typical
-(``signoff sim`` of the model bench, 2026-12-24; each point is the mean over four tones):
+SNDR against input amplitude, from the model on the parameters measured at typical (the
+model bench in the CI run of commit 3e462cd; each point is the mean over four tones):
 
 .. image:: sndr_precision.png
    :width: 400

@@ -1008,7 +1008,10 @@ Model parameters
 
 The model bench measures the loop on the extracted core at each corner and in each mode,
 and runs the model's sweep on what it measured (``signoff sim signoff/hubsdm.toml model``,
-2026-12-24, all model figures). The OTA gain at the edge is the chord gain x/e(x) at 1.0 V
+2026-12-24, all model figures in the table). The CI run of commit 3e462cd measured the
+same parameters to four or five digits, and its peak SNDR differed by up to 0.2 dB (96.79,
+96.76 and 94.79 dB in precision mode and 74.51, 74.55 and 74.40 dB in fast mode at
+typical, slow and fast), which is the spread of the method on a chaotic bitstream. The OTA gain at the edge is the chord gain x/e(x) at 1.0 V
 per side, the error that the model takes, and not the incremental gain there, which is
 lower (OTA2 at typical in precision mode: 51.6 dB chord, 28.4 dB incremental). The p2
 residue is what the following p1 still adds to the output, and the model takes a positive
@@ -1261,3 +1264,87 @@ caught and only listed rows failing. It took 3898 s (65 minutes) of wall time an
 CPU minutes (482.7 user, 1.6 system) on 8 cores. That is within CI's 120 minutes and
 770 CPU minutes, and more than twice the aim of 30 minutes, which stays listed
 (ci_time_aim).
+
+The CI run of commit 3e462cd, which adds the model bench (six runs of four block decks and
+a sweep), the decimator's bench and flow, and two more planted faults, was green:
+``signoff run signoff/integrator1.toml`` ended in SIGNOFF OPEN as before, and
+``signoff run signoff/hubsdm.toml`` in SIGNOFF OPEN with 32 of 33 rows met (the agreement
+row is not built and listed), the start-up and comb-delay faults caught, and the
+cascode-bias fault not caught and listed. It took 6154 s (102.6 minutes) of wall time and
+702 CPU minutes (698.3 user, 3.7 system) on 8 cores, of which ``signoff run`` took 6109 s.
+That is within CI's 120 minutes and 770 CPU minutes, but with 17 minutes and 68 CPU
+minutes to spare. The modulator runs cost far more than in the sign-off run of 2026-12-23
+with the same circuit: 29.1 to 37.2 CPU minutes and 29.4 to 37.6 minutes of elapsed time a
+run, against 22.1 to 25.7 minutes of elapsed time then, with the model bench's decks,
+Verilator builds and the OpenROAD flow sharing the cores. The cause of the rise in CPU
+time was not looked into. Elapsed times
+from the run logs set the time limits now in the configurations.
+
+.. list-table:: CI run of commit 3e462cd
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run (s)
+     - CPU (min)
+     - minutes
+   * - modulator (288 cycles)
+     - 12
+     - 2253
+     - 397.0
+     - 60
+   * - offset (30 samples a mode)
+     - 60
+     - 155
+     - 129.9
+     - 5
+   * - cm_step
+     - 6
+     - 405
+     - 38.4
+     - 12
+   * - settling
+     - 5
+     - 357
+     - 25.4
+     - 9
+   * - power
+     - 2
+     - 322
+     - 10.2
+     - 9
+   * - coefficients
+     - 6
+     - 132
+     - 12.6
+     - 4
+   * - phases
+     - 3
+     - 104
+     - 4.4
+     - 2.75
+   * - loop_gain
+     - 6
+     - 13
+     - 1.1
+     - 0.4
+   * - startup
+     - 3
+     - 3.8
+     - 0.2
+     - 0.12
+   * - integrator1 settling
+     - 3
+     - 335
+     - 15.7
+     - 10
+   * - model (whole command)
+     - 6
+     - 393
+     - not sampled
+     - 17
+
+The CPU column is sampled from ``/proc`` for ngspice runs whose folder is below the build
+folder; the model bench runs its decks from the project's root, so its CPU is not in the
+list, and neither is that of the flow, the Verilator and Icarus runs or the faults' model
+runs. The model's whole-command times are from its run folders' file times.

@@ -61,7 +61,9 @@ def main():
 
     with tempfile.TemporaryDirectory() as scratch:
         for fast, name in NAMES.items():
-            folder = run / "spec" / "model" / f"typical_fast_{fast}.0"
+            # signoff run names the folder typical_fast_0, signoff sim typical_fast_0.0
+            candidates = [run / "spec" / "model" / f"typical_fast_{fast}{suffix}" for suffix in ("", ".0")]
+            folder = next((path for path in candidates if path.is_dir()), candidates[0])
             amplitudes, sndr_db = read_table(folder / "sweep" / "sweep_table.txt")
 
             # SNDR AGAINST AMPLITUDE

@@ -29,60 +29,55 @@ signoff/integrator1.toml`, and every bench of both sign-off configurations runs 
 extracted netlist (capacitance only, parallel fingers merged, `layout/extract.tcl`). The
 other four cells are simulated from their schematics, with estimated wire loads where
 they have them; for that reason the sign-off prints every row as met or missed "on the
-schematic". The figures below are from the sign-off runs of both configurations on
-2026-12-23, on the extracted integrator1 as first drawn, except where a row names a later
-run. The decimator and its flow meet their rows, and the model meets the SNDR and THD rows
-on parameters measured at each corner (model rows below); those rows are from `signoff
-sim` runs of 2026-12-24. The agreement bench is not built, and is open in
+schematic". The figures below are from the CI run of commit 3e462cd (2026-12-24), on
+integrator1 as extracted after the third resonator layout attempt. The decimator and its
+flow meet their rows, and the model meets the SNDR and THD rows on parameters measured at
+each corner (Model and spectra, below). The agreement bench is not built, and is open in
 `signoff/pending`. `doc/datasheet.rst` covers both modes for a user of the IP. Of the four
 planted faults, the start-up gate, the Cs unit wired to the other side and the comb delay
-of two are caught. The OTA1 cascode bias taken from the tail bias line is not caught by
-the model's SNDR or THD, and stays in the sign-off as a listed miss (`doc/failures.rst`,
-Model parameters).
+of two are caught in that run. The OTA1 cascode bias taken from the tail bias line is not
+caught by the model's SNDR or THD, and stays in the sign-off as a listed miss
+(`doc/failures.rst`, Model parameters).
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| bitstream_typical, bitstream: error of the mean at +0.5 and -0.25, both modes | at most 0.03 | 0.0078 | 0.0078 | 0.0078 | met |
-| settling_fast (ns) | at most 180 | 128.6 | 153.1 | 107.3 | met |
-| settling_icm_high, 1.65 V (ns) | at most 180 | | 146.2 | | met |
-| settling_icm_low, 1.35 V (ns) | at most 180 | | | 110.0 | met |
-| offset_chopped, mean plus or minus 3 sigma of 30 samples (uV) | within 200 | -103.3 to 157.1 (precision), 145.2 to 621.0 (fast) | | | met after the third layout attempt, -113.7 to 190.0 in fast mode |
+| bitstream_typical, bitstream: error of the mean at +0.5 and -0.25, both modes | at most 0.03 | 0.0078 | 0.0078 | 0 | met |
+| settling_fast (ns) | at most 180 | 128.4 | 152.9 | 107.1 | met |
+| settling_icm_high, 1.65 V (ns) | at most 180 | | 146.1 | | met |
+| settling_icm_low, 1.35 V (ns) | at most 180 | | | 109.7 | met |
+| offset_chopped, mean plus or minus 3 sigma of 30 samples (uV) | within 200 | -119.1 to 142.5 (precision), -113.7 to 190.0 (fast) | | | met |
 | power_fast (mW) | at most 2.0 | 1.415 | | | met |
-| power_precision (mW), stretch | at most 0.5 | 0.713 | | | missed |
+| power_precision (mW), stretch | at most 0.5 | 0.712 | | | missed |
 | ota1_phase_margin (deg), worst mode | at least 60 | 100.7 | 101.6 | 98.2 | met |
 | ota2_phase_margin (deg), worst mode | at least 60 | 95.4 | 96.1 | 94.7 | met |
 | OTA1 common-mode step: overshoot, residual (%) | 20, 1 | 0.00, 0.04 | 0.00, 0.07 | 0.00, 0.02 | met |
-| OTA2 common-mode step: overshoot, residual (%) | 20, 1 | 0.05, 0.05 | 0.62, 0.16 | 1.25, 0.02 | met |
+| OTA2 common-mode step: overshoot, residual (%) | 20, 1 | 0.05, 0.05 | 0.63, 0.16 | 1.27, 0.02 | met |
 | bias_startup (us) | at most 20 | 2.85 | 3.36 | 2.49 | met |
-| resonator_gain_fast | 0.0014 to 0.0018 | 0.00293 | 0.00280 | 0.00309 | met after the third layout attempt, 0.00173, 0.00171 and 0.00176 |
-| resonator_gain_precision | -0.0002 to 0.0002 | 0.000027 | 0.000012 | 0.000040 | met |
+| resonator_gain_fast | 0.0014 to 0.0018 | 0.00173 | 0.00171 | 0.00176 | met after three layout attempts |
+| resonator_gain_precision | -0.0002 to 0.0002 | 0.000017 | 0.000009 | 0.000024 | met |
 | dac_weight_fast | 0.54 to 0.56 | 0.5507 | 0.5505 | 0.5509 | met |
 | dac_weight_precision | 0.49 to 0.51 | 0.5007 | 0.5006 | 0.5009 | met |
-| phase_gap (ns) | at least 3 | 6.48 | 6.56 | 5.91 | met |
+| phase_gap (ns) | at least 3 | 6.50 | 6.61 | 5.91 | met |
 | phase_delay (ns) | at least 2 | 4.17 | 4.12 | 3.96 | met |
 | chop_after_p1, chop_before_p2 (ns) | 0.2, 2 | 1.06, 10.06 | 1.25, 10.89 | 0.94, 9.27 | met |
 | integration_window, p2 at 45 % duty (ns) | at least 195 | 208.6 | 207.6 | 209.5 | met |
-| settling_core, integrator1 sign-off (ns) | at most 180 | 128.6 | 153.1 | 107.3 | met on the extracted core, listed (see below) |
+| settling_core, integrator1 sign-off (ns) | at most 180 | 128.4 | 152.9 | 107.1 | met on the extracted core, listed (see below) |
+| sndr_precision, dB (model) | at least 90 | 96.79 | 96.76 | 94.79 | met |
+| sndr_fast, dB (model) | at least 74 | 74.51 | 74.55 | 74.40 | met |
+| thd_precision, dBc (model) | at most -85 | -104.7 | -103.6 | -101.0 | met |
+| dr_precision, dB (model), stretch | at least 98 | 100.5 | 101.5 | 99.8 | met |
+| model_agreement | at most 0.02 | | | | not built |
 | decimator_bench, decimator_reset (failures, unknowns) | 0, 0 | 0, 0 | | | met (Icarus, no corners) |
 | flow_slack_slow, flow_slack_fast (ns), flow_violations | at least 0, 0 | 0.284, 0.119, 0 | | | met (OpenROAD, no corners) |
-| sndr_precision, dB (model) | at least 90 | 96.6 | 96.7 | 94.7 | met |
-| sndr_fast, dB (model) | at least 74 | 74.53 | 74.55 | 74.43 | met |
-| thd_precision, dBc (model) | at most -85 | -104.7 | -105.8 | -100.6 | met |
-| model_agreement | at most 0.02 | | | | not built |
 
-The phase margins are from a `signoff sim` run of the loop-gain bench at the three
-corners (2026-12-24), after its operating point was given a 1e11 ohm shunt on every node
-(without it, runs on the extracted core did not converge), on the core after the third
-resonator attempt (the same figures as after the second). The resonator
-capacitor of 6.4 fF gets wiring between its plates in the drawn core, which raised the
-resonator gain to 0.0029 to 0.0031 as first drawn, and the fast-mode offset with it,
-because the offset bench takes out the resonator's share of x1 with the schematic's
-gain. Three layout attempts brought that wiring from 5.1 fF to 0.25 and 0.52 fF
-(`doc/design_review.rst`, Resonator gain on the drawn core). The figures after the third
-attempt are from `signoff sim` runs of 2026-12-24: the coefficient bench at the three
-corners in fast mode, and the offset bench's 30 samples at typical in fast mode.
-settling_core stays listed, because the bench around the
-core holds four cells that have no layout.
+The loop-gain bench's operating point has a 1e11 ohm shunt on every node, without which
+runs on the extracted core did not converge. The resonator capacitor of 6.4 fF gets wiring
+between its plates in the drawn core, which raised the resonator gain to 0.0029 to 0.0031
+as first drawn, and the fast-mode offset with it, because the offset bench takes out the
+resonator's share of x1 with the schematic's gain. Three layout attempts brought that
+wiring from 5.1 fF to 0.25 and 0.52 fF (`doc/design_review.rst`, Resonator gain on the
+drawn core). settling_core stays listed, because the bench around the core holds four
+cells that have no layout.
 
 The bitstream row gives the worst error of the 288-cycle mean (32 cycles discarded, 256
 averaged) over both modes and both inputs; every run's mean is 0, or one bit in 256 away
@@ -94,13 +89,13 @@ the ends of the input common-mode range (at 1.65 V and slow, and at 1.35 V and f
 every error was 0 or 0.0078) and each block's shortest bench at four more crossings of
 supply, temperature and passives, where every row was met (`doc/design_review.rst`).
 
-A 288-cycle modulator run on the extracted integrator1 takes 22.1 to 22.8 minutes in fast
-mode and 24.3 to 25.7 in precision mode with eight runs at once on eight cores, which is
-over the run-time aim of 20 minutes in precision mode. The two sign-off runs took 64
-minutes of wall time and 479 CPU minutes (2026-12-23). On the schematic, whole CI runs
-took 51 minutes and 402 CPU minutes (commit e721c8a) and 77.5 minutes and 543 CPU minutes
-with the drawn core's sign-off added (commit 0c3ef60). The design review gives these
-runs, with the levers that brought a modulator run down from 70 and 105 minutes.
+In the CI run of commit 3e462cd a 288-cycle modulator run on the extracted integrator1
+took 29.4 to 34.4 minutes in fast mode and 32.8 to 37.6 minutes in precision mode, with
+eight runs at once on eight cores beside the other benches, which is over the run-time aim
+of 20 minutes. The whole CI run took 102.6 minutes of wall time and 702 CPU minutes, within
+CI's 120 minutes and 770 CPU minutes but with little room, and far over the aim of 30
+minutes. The design review gives the earlier runs, with the levers that brought a
+modulator run down from 70 and 105 minutes.
 
 ## Ports
 
@@ -143,7 +138,7 @@ recursion. A reset test counts unknown output bits at every edge after reset. `f
 takes the decimator through the PDK's stock OpenROAD flow at the fast-mode clock (488.28 ns,
 5 % derate, slow and fast standard-cell corners), 1,914 cells on a 240 by 240 um die. Its
 worst slack at both corners is the hold check of the mode synchroniser. The figures in the
-table are from `signoff sim signoff/hubsdm.toml decimator flow` on 2026-12-24.
+table are from the CI run of commit 3e462cd, the same as those of `signoff sim` that day.
 
 ## Model and spectra
 
@@ -163,19 +158,21 @@ resonator gain and p2 residues (`benches/coefficients.sp`), each OTA's gain at t
 and at 1.0 V per side (`benches/model_gain.sp`), the noise of each integrator per sample
 from `.noise` in its sampling and integrating configurations (`benches/model_noise.sp`),
 and the residual offset (`benches/offset.sp`). The noise is an estimate from `.noise`,
-because ngspice's devices are silent in a transient. A run takes about 7 CPU minutes.
+because ngspice's devices are silent in a transient. A run takes 6 to 8.5 minutes.
 
 | Figure (limit) | Typical | Slow | Fast |
 |---|---|---|---|
-| sndr_precision, dB (at least 90) | 96.6 | 96.7 | 94.7 |
-| sndr_fast, dB (at least 74) | 74.53 | 74.55 | 74.43 |
-| thd_precision, dBc (at most -85) | -104.7 | -105.8 | -100.6 |
-| dr_precision, dB, stretch (at least 98) | 100.6 | 101.6 | 99.8 |
+| sndr_precision, dB (at least 90) | 96.79 | 96.76 | 94.79 |
+| sndr_fast, dB (at least 74) | 74.51 | 74.55 | 74.40 |
+| thd_precision, dBc (at most -85) | -104.7 | -103.6 | -101.0 |
+| dr_precision, dB, stretch (at least 98) | 100.5 | 101.5 | 99.8 |
 
-These are model figures on parameters from the extracted core (`signoff sim
-signoff/hubsdm.toml model`, 2026-12-24). Fast mode keeps 0.4 to 0.55 dB over its limit,
-against the ideal loop's 0.6 dB. The agreement between the model and the transistors
-(model_agreement) is not built yet.
+These are model figures on parameters from the extracted core (CI run of commit 3e462cd).
+Fast mode keeps 0.40 to 0.55 dB over its limit, against the ideal loop's 0.6 dB. The
+peak SNDR moved by up to 0.2 dB between `signoff sim` runs of the same day and the CI run,
+whose measured parameters differed only in the fifth digit, which is the spread of the
+method. The agreement between the model and the transistors (model_agreement) is not
+built yet.
 
 ## Layout of the repository
 
