@@ -202,12 +202,10 @@ let rms2 = sqrt(mean(residual2 * residual2) * used / (used - 4))
 let error1 = rms1 * sqrt(m[39] / used)
 let error2 = rms2 * sqrt(m[17] / used)
 let peak = vecmax(abs(sides))
-let step1 = d1
-let step2 = d2
 let short1 = x1[warm + 1, count] - y1[warm, last]
 let short2 = x2[warm + 1, count] - y2[warm, last]
-let residue1 = mean(short1 * step1) / mean(step1 * step1)
-let residue2 = mean(short2 * step2) / mean(step2 * step2)
+let residue1 = mean(short1 * d1) / mean(d1 * d1)
+let residue2 = mean(short2 * d2) / mean(d2 * d2)
 let x2peak = vecmax(abs(a2))
 echo "integrator1: DAC weight $&weight1, residual $&rms1 V, resonator gain error $&error1"
 echo "integrator2: input gain $&input2, residual $&rms2 V, DAC weight error $&error2"

@@ -34,36 +34,44 @@ proc expand {path} {
     return $out
 }
 
+proc slurp {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# Each figure as one 'name = number' line of a log
+proc read_figures {text log source figures} {
+    set values {}
+    foreach figure $figures {
+        set matches [regexp -all -inline -line "^$figure = (\\S+)\\s*\$" $text]
+        if {[llength $matches] != 2 || ![string is double -strict [lindex $matches 1]]} {
+            fail "$source printed no single number for $figure, see $log"
+        }
+        dict set values $figure [lindex $matches 1]
+    }
+    return $values
+}
+
 proc run_deck {name figures} {
     global env work
     set folder [file join $work $name]
     file mkdir $folder
-    set body [expand benches/$name.sp]
-    set title [lindex [split $body "\n"] 0]
+    set lines [split [expand benches/$name.sp] "\n"]
     set deck [file join $folder run.sp]
     set f [open $deck w]
-    puts $f $title
+    puts $f [lindex $lines 0]
     puts $f ".include $env(SIGNOFF_HEADER)"
     puts $f ".include $env(SIGNOFF_NETLIST)"
-    puts -nonewline $f [join [lrange [split $body "\n"] 1 end] "\n"]
+    puts -nonewline $f [join [lrange $lines 1 end] "\n"]
     close $f
 
     set log [file join $folder run.log]
     if {[catch {exec ngspice -b $deck >& $log} message]} {
         fail "ngspice failed on $name ($message), see $log"
     }
-    set f [open $log]
-    set text [read $f]
-    close $f
-    set values {}
-    foreach figure $figures {
-        set matches [regexp -all -inline -line "^$figure = (\\S+)\\s*\$" $text]
-        if {[llength $matches] != 2 || ![string is double -strict [lindex $matches 1]]} {
-            fail "$name printed no single number for $figure, see $log"
-        }
-        dict set values $figure [lindex $matches 1]
-    }
-    return $values
+    return [read_figures [slurp $log] $log $name $figures]
 }
 
 set coefficients [run_deck coefficients \
@@ -116,15 +124,9 @@ set log [file join $work sweep.log]
 if {[catch {exec tclsh model/sweep.tcl -fast $fast -seed 1 -params $file >& $log} message]} {
     fail "the model's sweep failed ($message), see $log"
 }
-set f [open $log]
-set text [read $f]
-close $f
-foreach figure {sndr_peak_db thd_db dr_db} {
-    set matches [regexp -all -inline -line "^$figure = (\\S+)\\s*\$" $text]
-    if {[llength $matches] != 2 || ![string is double -strict [lindex $matches 1]]} {
-        fail "the sweep printed no single number for $figure, see $log"
-    }
-    puts "$figure = [lindex $matches 1]"
+set text [slurp $log]
+dict for {figure value} [read_figures $text $log "the sweep" {sndr_peak_db thd_db dr_db}] {
+    puts "$figure = $value"
 }
 foreach line [split $text "\n"] {
     if {[string match "note:*" $line]} { puts $line }
