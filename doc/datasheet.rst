@@ -136,14 +136,14 @@ margin is the distance to the limit at the worst corner.
      - Corner of the worst
      - Source
      - Run
-   * - Peak SNDR, precision mode (dB)
+   * - Peak SNDR, precision mode (dB), mean in dB over four tones at 0.1, 0.2, 0.3 and 0.45 of the band
      - at least 90
      - 94.79
      - 4.79
      - fast
      - model
      - CI, 3e462cd
-   * - Peak SNDR, fast mode (dB)
+   * - Peak SNDR, fast mode (dB), mean in dB over four tones at 0.1, 0.2, 0.3 and 0.45 of the band
      - at least 74
      - 74.40
      - 0.40
@@ -282,6 +282,9 @@ after the third resonator layout attempt. The model's peak SNDR moves by up to 0
 between runs whose measured parameters differ only in the fifth digit, which is the spread
 of the spectrum method on a chaotic bitstream, so the 0.40 dB of fast mode is a thin
 margin.
+
+In fast mode a single tone near 0.3 of the band (4.8 kHz) peaks below 74 dB, on the ideal
+loop too, so the specification's 74 dB is met as the four-tone mean and not on every tone.
 
 Power
 -----
